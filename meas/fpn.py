@@ -1,0 +1,97 @@
+# Column fixed-pattern offset
+
+import argparse
+
+import numpy as np
+
+from meas.data import MeasError, emit, environment_number, locate, read_wave, run
+from meas.ramp import _edges
+
+ID_BITS = 4
+
+
+def reads_from_waves(time, vectors, columns, logic_high, settle=5e-9):
+    """Return {(row, column): (vdiff, pixel swing)} from the fpn deck's waveforms.
+
+    vectors holds, in order, STROBE, ROW_ID[0], COL_ID[3:0], SHS, SHR, the
+    ADC front end's held difference, then the pixel nodes of rows 0 and 1
+    of each column. Each STROBE belongs to the last dump before it; the
+    pixel swing is the node at the end of SHR less the node at the end of SHS.
+    """
+    expected = 9 + 2 * columns
+    if len(vectors) != expected:
+        raise MeasError(f"{len(vectors)} waveform(s), the fpn deck writes {expected}")
+    strobe, rowid0 = vectors[0], vectors[1]
+    colid = vectors[2:2 + ID_BITS]
+    shs, shr, vdiff = vectors[6], vectors[7], vectors[8]
+    pixels = vectors[9:]
+    level = logic_high / 2
+
+    rises = _edges(time, strobe, level, True)
+    falls = _edges(time, strobe, level, False)
+    signal_end = _edges(time, shs, level, False)
+    reference_end = _edges(time, shr, level, False)
+    reads = {}
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size == 0:
+            continue
+        middle = 0.5 * (rise + after[0])
+        row = int(np.interp(middle, time, rowid0) > level)
+        column = 0
+        for bit in colid:
+            column = 2 * column + int(np.interp(middle, time, bit) > level)
+        if column >= columns:
+            raise MeasError(f"COL_ID {column} at {rise:g} s is no real column")
+        dumps = reference_end[reference_end < rise]
+        if dumps.size == 0:
+            raise MeasError(f"STROBE at {rise:g} s comes before any dump")
+        signals = signal_end[signal_end < dumps[-1]]
+        if signals.size == 0:
+            raise MeasError(f"dump ending at {dumps[-1]:g} s has no signal sample")
+        pixel = pixels[2 * column + row]
+        swing = np.interp(dumps[-1] - settle, time, pixel) - np.interp(signals[-1] - settle, time, pixel)
+        reads[(row, column)] = (float(np.interp(after[0] + settle, time, vdiff)), float(swing))
+    return reads
+
+
+def fpn_figures(reads, columns):
+    """Return (sigma at the pixel node V, mean dark output V, gain) from dark row 0 and lit row 1."""
+    missing = [(row, column) for row in (0, 1) for column in range(columns) if (row, column) not in reads]
+    if missing:
+        raise MeasError(f"no read of row, column {missing[0]} (and {len(missing) - 1} more)")
+    dark = np.array([reads[(0, column)][0] for column in range(columns)])
+    lit = np.array([reads[(1, column)][0] for column in range(columns)])
+    dark_swing = np.array([reads[(0, column)][1] for column in range(columns)])
+    lit_swing = np.array([reads[(1, column)][1] for column in range(columns)])
+    step = float(np.mean(lit_swing - dark_swing))
+    if not step > 0.05:
+        raise MeasError(f"the lit row moved the pixel nodes by {step * 1e3:.3g} mV, too little for a gain")
+    gain = float(np.mean(lit - dark)) / step
+    if not gain > 0:
+        raise MeasError(f"gain from the pixel node to the output is {gain:g}")
+    return float(np.std(dark, ddof=1)) / gain, float(np.mean(dark)), gain
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="meas.fpn",
+        description="Column offset sigma at the pixel node, from a dark row and a lit row of the fpn deck.",
+    )
+    parser.add_argument("--waves", default="fpn_wave.txt", help="waveform file in the run folder")
+    parser.add_argument("--columns", type=int, default=16, help="real columns (default 16)")
+    parser.add_argument("--vddd", type=float, help="logic high of the waveforms, default: SIGNOFF_VDDD")
+    args = parser.parse_args(argv)
+
+    vddd = args.vddd if args.vddd is not None else environment_number("SIGNOFF_VDDD")
+    time, vectors = read_wave(locate(args.waves))
+    reads = reads_from_waves(time, vectors, args.columns, vddd)
+    sigma, mean, gain = fpn_figures(reads, args.columns)
+    print(f"{len(reads)} reads; gain from the pixel node to the output {gain:.4g}")
+    emit("fpn_gain", gain)
+    emit("dark_mean_mv", mean * 1e3)
+    emit("column_sigma_mv", sigma * 1e3)
+
+
+if __name__ == "__main__":
+    run("meas.fpn", main)
