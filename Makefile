@@ -15,6 +15,7 @@ include $(wildcard mk/*.mk)
 # measurement package tests
 test:
 	$(PYTHON) -m pytest -v tests
+	bash tests/logic/faults.sh
 
 # every configuration, whole
 signoff: rtl
@@ -23,7 +24,7 @@ signoff: rtl
 		$(SIGNOFF) run $$config || exit $$?; \
 	done
 
-check: test signoff
+check: all test signoff
 
 # ramp at typical, codes printed and plotted against light
 demo: rtl

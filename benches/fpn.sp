@@ -56,6 +56,9 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 .option reltol=1e-3
 
 .control
+* XSPICE drops trtol to 1 when a deck holds 'A' devices, which doubles the run, so the analog
+* default of 7 is set again to keep the run inside its budget
+set xtrtol=7
 save v(strobe) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
 + v(pd0_0) v(pd0_1) v(pd1_0) v(pd1_1) v(pd2_0) v(pd2_1) v(pd3_0) v(pd3_1) v(pd4_0) v(pd4_1) v(pd5_0) v(pd5_1) v(pd6_0) v(pd6_1) v(pd7_0) v(pd7_1) v(pd8_0) v(pd8_1) v(pd9_0) v(pd9_1) v(pd10_0) v(pd10_1) v(pd11_0) v(pd11_1) v(pd12_0) v(pd12_1) v(pd13_0) v(pd13_1) v(pd14_0) v(pd14_1) v(pd15_0) v(pd15_1)
 tran 10n 23.8u uic

@@ -38,17 +38,17 @@ vshs shs_s 0 pulse(0 3.3 10n 1n 1n 290n 1u)
 rshs shs_s shs 50
 vshr shr_s 0 pulse(0 3.3 315n 1n 1n 290n 1u)
 rshr shr_s shr 50
-vshb shb_s 0 pwl(0 0 10n 0 11n 3.3 298n 3.3 299n 0 315n 0 316n 3.3 603n 3.3 604n 0 r=0)
+vshb shb_s 0 pwl(0 0 10n 0 11n 3.3 298n 3.3 299n 0 315n 0 316n 3.3 603n 3.3 604n 0 1u 0 r=0)
 rshb shb_s shb 50
 
 * PGA and SHA phases: P1 held through the dump, P2 150 ns, P1 75 ns, early edges 1 ns ahead
-vp1 p1_s 0 pwl(0 3.3 700n 3.3 701n 0 875n 0 876n 3.3 950n 3.3 951n 0 1u 0 1.001u 3.3 r=0)
+vp1 p1_s 0 pwl(0 3.3 700n 3.3 701n 0 875n 0 876n 3.3 950n 3.3 951n 0 999n 0 1u 3.3 r=0)
 rp1 p1_s p1 50
-vp1b p1b_s 0 pwl(0 0 700n 0 701n 3.3 875n 3.3 876n 0 950n 0 951n 3.3 1u 3.3 1.001u 0 r=0)
+vp1b p1b_s 0 pwl(0 0 700n 0 701n 3.3 875n 3.3 876n 0 950n 0 951n 3.3 999n 3.3 1u 0 r=0)
 rp1b p1b_s p1b 50
-vp1e p1e_s 0 pwl(0 3.3 699n 3.3 700n 0 875n 0 876n 3.3 949n 3.3 950n 0 1u 0 1.001u 3.3 r=0)
+vp1e p1e_s 0 pwl(0 3.3 699n 3.3 700n 0 875n 0 876n 3.3 949n 3.3 950n 0 999n 0 1u 3.3 r=0)
 rp1e p1e_s p1e 50
-vp1eb p1eb_s 0 pwl(0 0 699n 0 700n 3.3 875n 3.3 876n 0 949n 0 950n 3.3 1u 3.3 1.001u 0 r=0)
+vp1eb p1eb_s 0 pwl(0 0 699n 0 700n 3.3 875n 3.3 876n 0 949n 0 950n 3.3 999n 3.3 1u 0 r=0)
 rp1eb p1eb_s p1eb 50
 vp2 p2_s 0 pulse(0 3.3 712.5n 1n 1n 149n 1u)
 rp2 p2_s p2 50
@@ -73,7 +73,8 @@ xpga busp busn pgap pgan vcm ib_pga p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b en2
 xsha pgap pgan outp outn vcm reft refb ib_sha p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 sha
 xadc outp outn smp_p smp_n p1e p1eb vdda 0 adc_frontend
 
-.option method=gear reltol=1e-4
+* The operating point fails at the slow corners with a relative tolerance of 1e-4, so 1e-3
+.option method=gear reltol=1e-3
 .control
 save v(smp_p) v(smp_n) v(outp) v(outn) v(pgap) v(pgan) v(swing)
 tran 0.5n 8u

@@ -1,43 +1,5 @@
 * loop gains of the PGA, the SHA and their CMFB, Tian's method
 
-* bus, 8 sections a line and the idle columns
-.subckt bus_load busp_col busn_col busp_pga busn_pga vssa
-xrp1 busp_col p1 Rparasitic r=87.5
-xrp2 p1 p2 Rparasitic r=87.5
-xrp3 p2 p3 Rparasitic r=87.5
-xrp4 p3 p4 Rparasitic r=87.5
-xrp5 p4 p5 Rparasitic r=87.5
-xrp6 p5 p6 Rparasitic r=87.5
-xrp7 p6 p7 Rparasitic r=87.5
-xrp8 p7 busp_pga Rparasitic r=87.5
-xcp0 busp_col vssa cparasitic c=0.5625p
-xcp1 p1 vssa cparasitic c=0.875p
-xcp2 p2 vssa cparasitic c=0.875p
-xcp3 p3 vssa cparasitic c=0.875p
-xcp4 p4 vssa cparasitic c=0.875p
-xcp5 p5 vssa cparasitic c=0.875p
-xcp6 p6 vssa cparasitic c=0.875p
-xcp7 p7 vssa cparasitic c=0.875p
-xcp8 busp_pga vssa cparasitic c=0.5625p
-xrn1 busn_col n1 Rparasitic r=87.5
-xrn2 n1 n2 Rparasitic r=87.5
-xrn3 n2 n3 Rparasitic r=87.5
-xrn4 n3 n4 Rparasitic r=87.5
-xrn5 n4 n5 Rparasitic r=87.5
-xrn6 n5 n6 Rparasitic r=87.5
-xrn7 n6 n7 Rparasitic r=87.5
-xrn8 n7 busn_pga Rparasitic r=87.5
-xcn0 busn_col vssa cparasitic c=0.5625p
-xcn1 n1 vssa cparasitic c=0.875p
-xcn2 n2 vssa cparasitic c=0.875p
-xcn3 n3 vssa cparasitic c=0.875p
-xcn4 n4 vssa cparasitic c=0.875p
-xcn5 n5 vssa cparasitic c=0.875p
-xcn6 n6 vssa cparasitic c=0.875p
-xcn7 n7 vssa cparasitic c=0.875p
-xcn8 busn_pga vssa cparasitic c=0.5625p
-.ends bus_load
-
 * ADC front end, 200 Ohm and 2 pF a side, reset to VCM while converting
 .subckt adc_load inp inn vcm trk trk_b rst vdda vssa
 r1p inp ap 200
@@ -92,6 +54,11 @@ xprnp busn hi poutp vdda sg13_hv_pmos w=20u l=0.5u ng=2
 
 * bus and hold capacitors of the selected column
 xbus colp coln busp busn vssa bus_load
+* idle columns, 2 pF a line, half at each end
+xidp1 colp vssa cparasitic c=1p
+xidp2 busp vssa cparasitic c=1p
+xidn1 coln vssa cparasitic c=1p
+xidn2 busn vssa cparasitic c=1p
 xselp colp hi chsb vssa sg13_hv_nmos w=6u l=0.6u
 xseln coln hi chrb vssa sg13_hv_nmos w=6u l=0.6u
 xchs chsb chst cap_cmim w=51.58u l=51.58u
@@ -134,10 +101,10 @@ xffp afp hi soutp vssa sg13_hv_nmos w=20u l=0.6u ng=2
 xffpp afp lo soutp vdda sg13_hv_pmos w=20u l=0.5u ng=2
 xffn afn hi soutn vssa sg13_hv_nmos w=20u l=0.6u ng=2
 xffnp afn lo soutn vdda sg13_hv_pmos w=20u l=0.5u ng=2
-xup sumn lo soutp vssa sg13_hv_nmos w=20u l=0.6u
-xupp sumn hi soutp vdda sg13_hv_pmos w=20u l=0.5u
-xun sump lo soutn vssa sg13_hv_nmos w=20u l=0.6u
-xunp sump hi soutn vdda sg13_hv_pmos w=20u l=0.5u
+xup sumn lo soutp vssa sg13_hv_nmos w=40u l=0.6u ng=2
+xupp sumn hi soutp vdda sg13_hv_pmos w=40u l=0.5u ng=2
+xun sump lo soutn vssa sg13_hv_nmos w=40u l=0.6u ng=2
+xunp sump hi soutn vdda sg13_hv_pmos w=40u l=0.5u ng=2
 xadc soutp soutn vcm hi lo lo vdda vssa adc_load
 
 * DC paths for nodes held only by capacitors, open above 1 kHz
@@ -209,10 +176,6 @@ let pm_pga = 180 + phase_pga
 let pm_sha = 180 + phase_sha
 let unity_pga_mhz = unity_pga/1e6
 let unity_sha_mhz = unity_sha/1e6
-echo "pm_pga_deg = $&pm_pga"
-echo "unity_pga_mhz = $&unity_pga_mhz"
-echo "pm_sha_deg = $&pm_sha"
-echo "unity_sha_mhz = $&unity_sha_mhz"
 alter ipdp acmag = 0
 alter ipdn acmag = 0
 alter isdp acmag = 0
@@ -251,13 +214,8 @@ let pm_cmfb = pm_cmfb_pga
 if pm_cmfb_sha < pm_cmfb_pga
   let pm_cmfb = pm_cmfb_sha
 end
-echo "pm_cmfb_pga_deg = $&pm_cmfb_pga"
-echo "pm_cmfb_sha_deg = $&pm_cmfb_sha"
-echo "pm_cmfb_deg = $&pm_cmfb"
 let unity_cmfb_pga_mhz = unity_cmfb_pga/1e6
 let unity_cmfb_sha_mhz = unity_cmfb_sha/1e6
-echo "unity_cmfb_pga_mhz = $&unity_cmfb_pga_mhz"
-echo "unity_cmfb_sha_mhz = $&unity_cmfb_sha_mhz"
 rusage all
 .endc
 .end

@@ -28,12 +28,17 @@ ibias ibias_s ibias pwl(0 0 1u {ibias})
 vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
-* sequencer: reset released at 3 us, gain code 3 (gain 2), two columns
+* sequencer: reset released at 3 us, gain code 3 (gain 2)
+* The first line after reset is idle (no select, no strobe) and runs sixteen columns, so that the
+* common-mode loops, which refresh only in P2, settle before the first read; every later row runs
+* the two real columns.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
 rrstn rstn_s rstn 100
 vhi hi 0 pwl(0 0 1u {vddd})
 vlo lo 0 0
-xseq vddd 0 rstn hi hi lo lo lo lo lo lo lo lo hi lo
+vcol4 col4 0 pwl(0 0 1u {vddd} 6u {vddd} 6.01u 0)
+vcol1 col1 0 pwl(0 0 6u 0 6.01u {vddd})
+xseq vddd 0 rstn hi hi lo lo lo lo lo col4 lo lo col1 lo
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
 
@@ -77,19 +82,27 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 .option reltol=1e-3
 
 .control
-save v(strobe) v(rowid1) v(rowid0) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
+* XSPICE drops trtol to 1 when a deck holds 'A' devices, which doubles the run, so the analog
+* default of 7 is set again to keep the run inside its budget
+set xtrtol=7
+save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
 + v(xslice.xcol0.col) v(xcol1.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
-+ i(vdda) i(vrst) v(vdda_s) v(vrst_s) v(vdda) v(rst_b3)
-tran 10n 85.5u uic
++ i(vdda) i(vrst) v(vdda_s) v(vrst_s) v(vdda) v(rst_b3) v(xslice.xcol0.xsh.cs)
+tran 10n 89u uic
 let pwr = -v(vdda_s)*i(vdda) - v(vrst_s)*i(vrst)
 let gd_follower = v(vdda) - v(pd7)
 let gd_reset = v(rst_b3) - v(pd7)
-meas tran gd_follower_v max gd_follower from=5u to=85.5u
-meas tran gd_reset_v max gd_reset from=5u to=85.5u
-meas tran pd_min_v min v(pd7) from=5u to=85.5u
+meas tran gd_follower_v max gd_follower from=5u to=89u
+meas tran gd_reset_v max gd_reset from=5u to=89u
+meas tran pd_min_v min v(pd7) from=5u to=89u
+let plate = v(xslice.xcol0.xsh.cs)
+meas tran plate_max_v max plate from=5u to=89u
+meas tran vdda_min_v min v(vdda) from=5u to=89u
+let headroom = vdda_min_v - plate_max_v
+echo "plate_headroom_v = $&headroom"
 wrdata power.txt pwr
 set wr_singlescale
-wrdata ramp_wave.txt v(strobe) v(rowid1) v(rowid0) v(colid0) v(shs) v(shr) v(smp_p)-v(smp_n)
+wrdata ramp_wave.txt v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p)-v(smp_n)
 + v(xslice.xcol0.col) v(xcol1.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 rusage totalcputime
 .endc

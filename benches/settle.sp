@@ -3,44 +3,6 @@
 .include ip/sha.spice
 .option method=gear reltol=1e-4
 
-* bus, 8 sections a line and the idle columns
-.subckt bus_load busp_col busn_col busp_pga busn_pga vssa
-xrp1 busp_col p1 Rparasitic r=87.5
-xrp2 p1 p2 Rparasitic r=87.5
-xrp3 p2 p3 Rparasitic r=87.5
-xrp4 p3 p4 Rparasitic r=87.5
-xrp5 p4 p5 Rparasitic r=87.5
-xrp6 p5 p6 Rparasitic r=87.5
-xrp7 p6 p7 Rparasitic r=87.5
-xrp8 p7 busp_pga Rparasitic r=87.5
-xcp0 busp_col vssa cparasitic c=0.5625p
-xcp1 p1 vssa cparasitic c=0.875p
-xcp2 p2 vssa cparasitic c=0.875p
-xcp3 p3 vssa cparasitic c=0.875p
-xcp4 p4 vssa cparasitic c=0.875p
-xcp5 p5 vssa cparasitic c=0.875p
-xcp6 p6 vssa cparasitic c=0.875p
-xcp7 p7 vssa cparasitic c=0.875p
-xcp8 busp_pga vssa cparasitic c=0.5625p
-xrn1 busn_col n1 Rparasitic r=87.5
-xrn2 n1 n2 Rparasitic r=87.5
-xrn3 n2 n3 Rparasitic r=87.5
-xrn4 n3 n4 Rparasitic r=87.5
-xrn5 n4 n5 Rparasitic r=87.5
-xrn6 n5 n6 Rparasitic r=87.5
-xrn7 n6 n7 Rparasitic r=87.5
-xrn8 n7 busn_pga Rparasitic r=87.5
-xcn0 busn_col vssa cparasitic c=0.5625p
-xcn1 n1 vssa cparasitic c=0.875p
-xcn2 n2 vssa cparasitic c=0.875p
-xcn3 n3 vssa cparasitic c=0.875p
-xcn4 n4 vssa cparasitic c=0.875p
-xcn5 n5 vssa cparasitic c=0.875p
-xcn6 n6 vssa cparasitic c=0.875p
-xcn7 n7 vssa cparasitic c=0.875p
-xcn8 busn_pga vssa cparasitic c=0.5625p
-.ends bus_load
-
 * ADC front end, 200 Ohm and 2 pF a side, reset to VCM while converting
 .subckt adc_load inp inn vcm trk trk_b rst vdda vssa
 r1p inp ap 200
@@ -145,6 +107,11 @@ xseln coln p2 chrb vssa sg13_hv_nmos w=6u l=0.6u
 xshort chst p2b chrt vdda sg13_hv_pmos w=40u l=0.5u
 xshortn chst p2 chrt vssa sg13_hv_nmos w=4u l=0.6u
 xbus colp coln busp busn vssa bus_load
+* idle columns, 2 pF a line, half at each end
+xidp1 colp vssa cparasitic c=1p
+xidp2 busp vssa cparasitic c=1p
+xidn1 coln vssa cparasitic c=1p
+xidn2 busn vssa cparasitic c=1p
 
 * PGA, SHA and the ADC
 xpga busp busn pgap pgan vcm ib_pga p1 p1b p1e p1eb p2 p2b p2e p2eb en enb en enb en enb vdda vssa pga_cds
@@ -160,8 +127,8 @@ rsset sset xsha.cmc 1e9
 .csparam ts2h={ts2h} te2h={te2h} ts1h={ts1h} te1h={te1h} ts2p={ts2p} te2p={te2p} ts1p={ts1p} te1p={te1p}
 .csparam early={early} tstop={tstop} swing={vrst_col-vsig_col}
 
-* settle_ns is the later of two times: the PGA within 0.5 mV (1 mV at OUT) from the held P2 start,
-* and the SHA within 1 mV from the held P1 start. edge_error_mv compares the ADC sample taken at the
+* settle_ns, from the post script, is the later of two times: the PGA within 0.5 mV (1 mV at OUT)
+* from the held P2 start, and the SHA within 1 mV from the held P1 start. edge_error_mv compares the ADC sample taken at the
 * product's own P1 edge with the held one.
 .control
 set wr_singlescale
@@ -206,9 +173,6 @@ let pga_gain = pga_final/swing
 let pga_cm_mv = pga_cm_end*1e3
 let sha_cm_mv = sha_cm_end*1e3
 
-echo "settle_ns = $&settle_ns"
-echo "settle_pga_ns = $&settle_pga_ns"
-echo "settle_sha_ns = $&settle_sha_ns"
 echo "edge_error_mv = $&edge_error_mv"
 echo "pga_edge_error_mv = $&pga_edge_error_mv"
 echo "pga_final_v = $&pga_final"
@@ -217,9 +181,12 @@ echo "adc_held_v = $&adc_held"
 echo "pga_gain = $&pga_gain"
 echo "pga_cm_mv = $&pga_cm_mv"
 echo "sha_cm_mv = $&sha_cm_mv"
-* write both differential outputs for the post script
+* write both differential outputs and their windows for the post script
 wrdata settle_out.txt sha
 wrdata settle_pga.txt pga
+echo "name file start stop tolerance" > windows.csv
+echo "pga settle_pga.txt $&ts2h $&t_pga 0.5e-3" >> windows.csv
+echo "sha settle_out.txt $&ts1h $&t_sha 1e-3" >> windows.csv
 rusage all
 .endc
 .end

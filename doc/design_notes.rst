@@ -30,3 +30,82 @@ The operating point of the slice with its sequencer did not converge (gmin and s
 both failed), because the switched-capacitor nodes have no DC path. The slice benches start from
 zero (``uic``), ramp every supply and reference in 1 us and release the sequencer's reset at
 3 us, which is also how the part powers up.
+
+Co-simulation steps back in time
+--------------------------------
+
+With the sequencer's wrapper at 1 ps precision and a d_cosim delay of 10 ps, the ramp printed
+"time reversal ... in Icarus Shim VPI" at most output edges and stopped with "timestep too small".
+ngspice rejects a step after the co-simulation has already run to its end, and the shim cannot go
+back. The wrapper now runs at 1 ns precision (MCLK periods of 12 and 13 ns alternate, averaging
+80 MHz) and d_cosim delays every output by 20 ns, longer than the 10 ns largest step, so an output
+never lands inside a step that has already been taken. No reversal was printed after the change
+(ramp, tt).
+
+Level shifters at a relative tolerance of 1e-4
+----------------------------------------------
+
+The sequencer with the drivers alone stopped at the first SHS edge (timestep too small at a level
+shifter's latch) with the kit's recommended relative tolerance of 1e-4, with trapezoidal
+integration and with 500 ps bridge edges too. At 1e-3 it ran through. The slice benches (ramp,
+fpn) and the gains bench run at 1e-3; the other block benches keep 1e-4.
+
+XSPICE halves the time step
+---------------------------
+
+ngspice sets trtol to 1 in any deck with XSPICE devices, which made 12 us of the ramp take 158 s.
+``set xtrtol=7`` restores the analog default and took 80 s for the same run (ramp, tt).
+
+Pixel clamp too weak for the direct beam
+----------------------------------------
+
+With the clamp at 0.3/0.6 um, the overexposed pixel fell to 0.29 V under 5 uA of photocurrent, and
+the follower saw 3.01 V from gate to drain (ramp, tt). The clamp is now 8/0.6 um, sized at
+gm/ID 17 for 5 uA, which holds the node near 0.5 V.
+
+Common mode before the first line
+---------------------------------
+
+The PGA's switched-capacitor CMFB refreshes only in P2, which leaves two thirds of its error each
+period. With the bench's two columns a row ran only three P2 periods, so after power-up the bus
+sat far from VCM for several rows and the column-side plates rose to 4.1 V, above VDDA, at the
+first transfer (ramp, tt), where the plate short's junction to VDDA forward-biased and the run
+stopped with "timestep too small". The sequencer now makes the first line after reset idle (no
+select and no strobe), so the loops settle before any column is transferred, and the ramp bench
+runs that line with sixteen columns (17 refreshes, which leave about 0.1% of the start-up error).
+
+Column switches too small for the settling time
+-----------------------------------------------
+
+With a 2 um bus switch and a 2 um plate short, the settle bench gave 159 ns at tt and 225 ns at
+ss_hot, because their resistance sits in series with CH and the bus. The bus switch is now 6/0.6 um
+(about 4 fF a column on the bus) and the plate short a 40 um PMOS, which gave 80.8 ns at tt
+(settle, tt).
+
+PGA settling with the first OTA
+-------------------------------
+
+The first OTA (0.84 mA, input gm 3 mS) settled in 124 ns at tt and 155 ns at ss_hot. The bus
+resistance with CH at its far end forms a slow mode with the loop (a time constant of 14.3 ns
+against 10.7 ns without it). The input gm was raised to 6.9 mS at 460 uA a side, so each OTA now
+draws 1.29 mA, over its 1.0 mA budget but inside the power limit.
+
+SHA unity-gain switch
+---------------------
+
+A 60/30 um unity-gain switch in the SHA injected charge that split unequally through
+signal-dependent impedances and gave a 4.5 mV error. It is now a 40/40 um transmission gate.
+
+Input pair overlap capacitance
+------------------------------
+
+The input pair's 0.6 pF of gate-drain overlap fed the folding nodes' swing back to the summing
+nodes, which left the SHA an effective loop gain of 53 dB, a 0.27% SHA gain error and a 0.13% PGA
+ratio error. The input pair is now cascoded.
+
+Gain bench phases repeating at the wrong period
+-----------------------------------------------
+
+The first gains bench gave gains of 0.38 to 1.27 instead of 1 to 4, because its piecewise-linear
+phase sources repeated from their last point (604 ns and 1.001 us) rather than every 1 us, so SHB
+grounded the hold capacitors during a transfer. Each repeating source now ends exactly at 1 us.

@@ -19,18 +19,20 @@ xff sel_out sel_out_n col_clk sel_in col_clr_n vddd vssa sg13g2_dfrbp_1 m={copie
 xls sel_out sel_hv sel_hv_b vddd vdda vssa level_shifter
 
 * select gate: the column reaches the bus only while its stage is set and P2 is high
-xmna1 xfer_b sel_hv vdda vdda sg13_hv_pmos w=0.5u l=0.5u m={copies}
-xmna2 xfer_b p2 vdda vdda sg13_hv_pmos w=0.5u l=0.5u m={copies}
-xmna3 xfer_b sel_hv nand_mid vssa sg13_hv_nmos w=0.6u l=0.6u m={copies}
-xmna4 nand_mid p2 vssa vssa sg13_hv_nmos w=0.6u l=0.6u m={copies}
-xmxi1 xfer xfer_b vdda vdda sg13_hv_pmos w=1u l=0.5u m={copies}
-xmxi2 xfer xfer_b vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmna1 xfer_b sel_hv vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
+xmna2 xfer_b p2 vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
+xmna3 xfer_b sel_hv nand_mid vssa sg13_hv_nmos w=4u l=0.6u m={copies}
+xmna4 nand_mid p2 vssa vssa sg13_hv_nmos w=4u l=0.6u m={copies}
+xmxi1 xfer xfer_b vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
+xmxi2 xfer xfer_b vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
 
-* bus switches: bus sits at VCM = 1.3 V, NMOS with Vgs of 2 V
-xmbp bs xfer busp vssa sg13_hv_nmos w=2u l=0.6u m={copies}
-xmbn br xfer busn vssa sg13_hv_nmos w=2u l=0.6u m={copies}
+* bus switches: bus sits at VCM = 1.3 V, NMOS with Vgs of 2 V; about 4 fF of junction on the bus,
+* 2 pF over 511 idle columns, and a few hundred Ohm in series with CH
+xmbp bs xfer busp vssa sg13_hv_nmos w=6u l=0.6u m={copies}
+xmbn br xfer busn vssa sg13_hv_nmos w=6u l=0.6u m={copies}
 
-* plate short: the column-side plates rise to VCOL + VCM (up to 3.0 V), so a transmission gate
-xmshp cs xfer_b cr vdda sg13_hv_pmos w=2u l=0.5u m={copies}
-xmshn cs xfer cr vssa sg13_hv_nmos w=1u l=0.6u m={copies}
+* plate short: the column-side plates rise to VCOL + VCM (up to 3.0 V), where the PMOS carries it;
+* 40u keeps its resistance in series with CH under the bus's own at ss_hot
+xmshp cs xfer_b cr vdda sg13_hv_pmos w=40u l=0.5u m={copies}
+xmshn cs xfer cr vssa sg13_hv_nmos w=4u l=0.6u m={copies}
 .ends column_sh

@@ -23,10 +23,10 @@ xtfn fn p2 inn vssa sg13_hv_nmos w=20u l=0.6u ng=2
 xtfnp fn p2b inn vdda sg13_hv_pmos w=20u l=0.5u ng=2
 
 * unity gain while tracking, opened first by the early edge
-xup sumn p2e outp vssa sg13_hv_nmos w=20u l=0.6u  $ tracking PM 57 deg at ss_hot
-xupp sumn p2eb outp vdda sg13_hv_pmos w=20u l=0.5u
-xun sump p2e outn vssa sg13_hv_nmos w=20u l=0.6u
-xunp sump p2eb outn vdda sg13_hv_pmos w=20u l=0.5u
+xup sumn p2e outp vssa sg13_hv_nmos w=40u l=0.6u ng=2  $ tracking PM 45 deg; smaller is worse, larger injects more
+xupp sumn p2eb outp vdda sg13_hv_pmos w=40u l=0.5u ng=2
+xun sump p2e outn vssa sg13_hv_nmos w=40u l=0.6u ng=2
+xunp sump p2eb outn vdda sg13_hv_pmos w=40u l=0.5u ng=2
 
 * references and flip on p1, wells on VDDA
 xrsp sp p1 reft vssa sg13_hv_nmos w=20u l=0.6u ng=2

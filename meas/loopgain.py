@@ -105,13 +105,26 @@ def main(argv=None):
         "either T, or Tv and Ti of Tian's method (in that order). Prints pm_NAME_deg and ugf_NAME_mhz.",
     )
     parser.add_argument("loops", nargs="+", type=parse_loop, metavar="NAME=FILE")
+    parser.add_argument(
+        "--worst", action="append", default=[], metavar="GROUP",
+        help="also print pm_GROUP_deg, the least margin of the loops named GROUP_*",
+    )
     args = parser.parse_args(argv)
 
+    margins = {}
     for name, path in args.loops:
         frequency, loop_gain = loop_gain_from_file(locate(path))
         margin, unity = phase_margin(frequency, loop_gain)
+        margins[name] = margin
         emit(f"pm_{name}_deg", margin)
         emit(f"ugf_{name}_mhz", unity / 1e6)
+
+    # Take the worst of each group
+    for group in args.worst:
+        members = [margin for name, margin in margins.items() if name.startswith(group + "_")]
+        if not members:
+            raise MeasError(f"no loop named {group}_* for --worst {group}")
+        emit(f"pm_{group}_deg", min(members))
 
 
 if __name__ == "__main__":

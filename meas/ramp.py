@@ -39,7 +39,7 @@ def read_samples(path):
     return columns
 
 
-WAVE_VECTORS = ["strobe", "rowid1", "rowid0", "colid0", "shs", "shr", "vdiff"]
+WAVE_VECTORS = ["strobe", "rowid1", "rowid0", "colid3", "colid2", "colid1", "colid0", "shs", "shr", "vdiff"]
 
 
 def _edges(time, wave, level, rising):
@@ -52,24 +52,29 @@ def _edges(time, wave, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def samples_from_waves(time, vectors, columns, logic_high, settle=5e-9):
+def samples_from_waves(time, vectors, columns, logic_high, settle=5e-9, start=0.0):
     """Build the samples table from the ramp deck's waveforms.
 
-    vectors holds, in order, STROBE, ROW_ID[1], ROW_ID[0], COL_ID[0], SHS,
+    vectors holds, in order, STROBE, ROW_ID[1], ROW_ID[0], COL_ID[3:0], SHS,
     SHR (core-supply logic levels), the ADC front end's held difference,
     the column line of each real column, and the pixel node of each pixel,
     column by column and row by row within a column. Each STROBE belongs
     to the last dump before it. The ADC holds its sample after P1 falls,
     which is the STROBE's falling edge, so vdiff is read settle after it;
     the column and pixel levels are read settle before SHS and SHR fall.
+    Strobes before start, and strobes of columns beyond the real ones
+    (a longer warm-up line), are left out.
     """
     rows = 4
     expected = len(WAVE_VECTORS) + columns + rows * columns
     if len(vectors) != expected:
         raise MeasError(f"{len(vectors)} waveform(s), the ramp deck writes {expected}")
-    strobe, rowid1, rowid0, colid0, shs, shr, vdiff = vectors[:7]
-    column_lines = vectors[7:7 + columns]
-    pixels = vectors[7 + columns:]
+    head = len(WAVE_VECTORS)
+    strobe, rowid1, rowid0 = vectors[:3]
+    colid = vectors[3:7]
+    shs, shr, vdiff = vectors[7:10]
+    column_lines = vectors[head:head + columns]
+    pixels = vectors[head + columns:]
     level = logic_high / 2
 
     strobe_rise = _edges(time, strobe, level, True)
@@ -81,8 +86,8 @@ def samples_from_waves(time, vectors, columns, logic_high, settle=5e-9):
     if signal_end.size == 0 or reference_end.size == 0:
         raise MeasError("no dump in the ramp")
 
-    table = {name: [] for name in SAMPLE_COLUMNS}
-    for rise in strobe_rise:
+    table = {name: [] for name in SAMPLE_COLUMNS + ["time"]}
+    for rise in strobe_rise[strobe_rise >= start]:
         after = strobe_fall[strobe_fall > rise]
         if after.size == 0:
             continue
@@ -97,11 +102,14 @@ def samples_from_waves(time, vectors, columns, logic_high, settle=5e-9):
             raise MeasError(f"dump ending at {reference:g} s has no signal sample")
         signal = signals[-1]
         row = 2 * int(np.interp(middle, time, rowid1) > level) + int(np.interp(middle, time, rowid0) > level)
-        column = int(np.interp(middle, time, colid0) > level)
+        column = 0
+        for bit in colid:
+            column = 2 * column + int(np.interp(middle, time, bit) > level)
         if column >= columns:
-            raise MeasError(f"COL_ID {column} at {rise:g} s is no real column")
+            continue
         line = column_lines[column]
         pixel = pixels[column * rows + row]
+        table["time"].append(rise)
         table["row"].append(row)
         table["col"].append(column)
         table["vdiff"].append(np.interp(fall + settle, time, vdiff))
@@ -117,9 +125,10 @@ def samples_from_waves(time, vectors, columns, logic_high, settle=5e-9):
 def write_samples(path, samples):
     """Write the samples table, one line a STROBE, for reading back by hand."""
     with open(path, "w") as stream:
-        stream.write(",".join(SAMPLE_COLUMNS) + "\n")
+        names = SAMPLE_COLUMNS + ["time"]
+        stream.write(",".join(names) + "\n")
         for k in range(samples["row"].size):
-            stream.write(",".join(f"{samples[name][k]:.7g}" for name in SAMPLE_COLUMNS) + "\n")
+            stream.write(",".join(f"{samples[name][k]:.9g}" for name in names) + "\n")
 
 
 def ramp_figures(samples, gain, reft, refb, swing_max=None, low=0.0, high=0.5):
@@ -175,6 +184,7 @@ def main(argv=None):
     parser.add_argument("--samples", default="ramp.csv", help="samples table in the run folder (default ramp.csv)")
     parser.add_argument("--waves", help="waveform file of the deck; the samples table is built from it and written")
     parser.add_argument("--columns", type=int, default=2, help="real columns in the waveform file (default 2)")
+    parser.add_argument("--samples-from", type=float, default=0.0, help="leave out strobes before this time (s)")
     parser.add_argument("--power", default="power.txt", help="power wrdata file in the run folder (default power.txt)")
     parser.add_argument("--gain", type=float, required=True, help="nominal PGA gain of the ramp")
     parser.add_argument("--reft", type=float, help="default: SIGNOFF_REFT")
@@ -193,7 +203,7 @@ def main(argv=None):
         print(f"reading waveforms {args.waves}")
         vddd = args.vddd if args.vddd is not None else environment_number("SIGNOFF_VDDD")
         time, vectors = read_wave(locate(args.waves))
-        samples = samples_from_waves(time, vectors, args.columns, vddd)
+        samples = samples_from_waves(time, vectors, args.columns, vddd, start=args.samples_from)
         write_samples(locate(args.samples), samples)
         print(f"wrote {args.samples}")
     else:

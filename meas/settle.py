@@ -4,7 +4,7 @@ import argparse
 
 import numpy as np
 
-from meas.data import MeasError, emit, locate, read_wave, run
+from meas.data import MeasError, emit, locate, read_columns, read_wave, run
 
 
 def _window(t, v, start, stop):
@@ -73,6 +73,30 @@ def parse_sample(text):
         raise argparse.ArgumentTypeError(f"{value!r} is not a time") from None
 
 
+def read_windows(path):
+    """Read a table of settling windows: name, file, start, stop, tolerance (s, s, V)."""
+    columns = read_columns(path, ["start", "stop", "tolerance"], text=["name", "file"])
+    windows = []
+    for k in range(len(columns["name"])):
+        name = columns["name"][k]
+        if not name.isidentifier():
+            raise MeasError(f"{path}: window name {name!r} is not an identifier")
+        windows.append((name, columns["file"][k], float(columns["start"][k]), float(columns["stop"][k]),
+                        float(columns["tolerance"][k])))
+    if not windows:
+        raise MeasError(f"{path}: no window")
+    return windows
+
+
+def differential(path):
+    t, vectors = read_wave(path)
+    if len(vectors) == 1:
+        return t, vectors[0]
+    if len(vectors) == 2:
+        return t, vectors[0] - vectors[1]
+    raise MeasError(f"{path}: {len(vectors)} vectors in the file, expected 1 or 2")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="meas.settle",
@@ -80,7 +104,7 @@ def main(argv=None):
         "(one vector) or both output lines (two vectors, taken as the first minus the second).",
     )
     parser.add_argument("--file", default="settle.txt", help="wrdata file in the run folder (default settle.txt)")
-    parser.add_argument("--start", type=float, required=True, help="time of the step (s)")
+    parser.add_argument("--start", type=float, help="time of the step (s)")
     parser.add_argument("--stop", type=float, help="end of the step's window (s), default the end of the file")
     parser.add_argument("--tolerance", type=float, default=1e-3, help="band around the final value (V)")
     parser.add_argument("--final", type=float, help="final value (V), default the value at the end")
@@ -88,16 +112,27 @@ def main(argv=None):
         "--sample", type=parse_sample, action="append", default=[], metavar="NAME=TIME",
         help="also print error_NAME_mv, the error at this instant",
     )
+    parser.add_argument(
+        "--windows",
+        help="table of windows (name, file, start, stop, tolerance), each settled to the value at its stop; "
+        "prints settle_NAME_ns for each and settle_ns, the longest",
+    )
     args = parser.parse_args(argv)
 
-    t, vectors = read_wave(locate(args.file))
-    if len(vectors) == 1:
-        v = vectors[0]
-    elif len(vectors) == 2:
-        v = vectors[0] - vectors[1]
-    else:
-        raise MeasError(f"{len(vectors)} vectors in the file, expected 1 or 2")
+    # Settle every window of a table, the figure is the slowest
+    if args.windows:
+        worst = None
+        for name, file, start, stop, tolerance in read_windows(locate(args.windows)):
+            t, v = differential(locate(file))
+            settle = settling_time(t, v, start, tolerance, None, stop)
+            emit(f"settle_{name}_ns", settle * 1e9)
+            worst = settle if worst is None else max(worst, settle)
+        emit("settle_ns", worst * 1e9)
+        return
 
+    if args.start is None:
+        raise MeasError("give --start, or --windows")
+    t, v = differential(locate(args.file))
     settle = settling_time(t, v, args.start, args.tolerance, args.final, args.stop)
     emit("settle_ns", settle * 1e9)
     for name, instant in args.sample:

@@ -65,6 +65,10 @@ module sequencer (
   logic [1:0] row, next_row;
   logic       row_start;
 
+  // The first line after reset is idle: no column is selected and no sample is strobed, because the
+  // common-mode loops of the PGA and SHA refresh only in P2 and settle during that line.
+  logic       idle_line, next_idle_line, first_row_started;
+
   always_comb begin
     next_dumping = dumping;
     next_tick    = tick;
@@ -106,13 +110,19 @@ module sequencer (
       period  <= '0;
       columns <= '0;
       row     <= 2'd3;
+      idle_line         <= 1'b1;
+      first_row_started <= 1'b0;
     end else begin
       dumping <= next_dumping;
       tick    <= next_tick;
       phase   <= next_phase;
       period  <= next_period;
       row     <= next_row;
-      if (row_start) columns <= COLUMNS;
+      idle_line <= next_idle_line;
+      if (row_start) begin
+        columns           <= COLUMNS;
+        first_row_started <= 1'b1;
+      end
     end
 
   // Decode the tick that starts on this edge
@@ -120,6 +130,8 @@ module sequencer (
   logic [3:0] row_line;
   logic       rst_on, row_on;
   logic       shs_d, shr_d, cbias_d, col_clk_d, col_clr_d, sel_in_d, p1_d, p2_d, strobe_d;
+
+  assign next_idle_line = idle_line && !(row_start && first_row_started);
 
   always_comb begin
     in_line     = !next_dumping;
@@ -140,14 +152,14 @@ module sequencer (
     p2_d = in_line && next_phase >= 5'(P2_START) && next_phase < 5'(P2_END);
 
     col_clk_d = in_line && next_phase >= 5'(CLK_START) && next_phase < 5'(CLK_END);
-    sel_in_d  = in_line && next_period == 10'd0 && next_phase < 5'(SEL_END);
+    sel_in_d  = in_line && next_period == 10'd0 && next_phase < 5'(SEL_END) && !next_idle_line;
 
     // Clear the pointer before each dump, and again after the clock of period N so that a chain
     // longer than COLUMNS leaves no stage set for the P2 of period N
     col_clr_d = next_dumping ? next_tick < 9'd2
                              : last_period && next_phase >= 5'(CLR_START) && next_phase < 5'(CLR_END);
 
-    strobe_d = in_line && next_period != 10'd0 && next_phase == 5'(P1_END - 1);
+    strobe_d = in_line && next_period != 10'd0 && next_phase == 5'(P1_END - 1) && !next_idle_line;
   end
 
   // Register every output

@@ -5,6 +5,7 @@ import argparse
 import os
 import pathlib
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -167,6 +168,7 @@ def size_command(argv):
 
 
 def main():
+    signal.signal(signal.SIGPIPE, signal.SIG_DFL)
     if len(sys.argv) > 1 and sys.argv[1] == "size":
         size_command(sys.argv[2:])
         return

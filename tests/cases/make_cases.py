@@ -74,6 +74,89 @@ def bow(swing, depth):
     return depth * 16 * swing * (0.5 - swing)
 
 
+# Start-up: 4 MHz clocks, P2 falls at 162.5 ns and P1 at 250 ns of each period, supply 3.3 V after 10 us
+STARTUP_PERIOD = 250e-9
+STARTUP_OFFSETS = [0.0, 1.0, 12.5, 13.5, 161.0, 162.5, 163.5, 175.0, 176.0, 248.5]
+STARTUP_PERIODS = 80
+STARTUP_RING_MV = [40, -30, 22, -15, 12, -8, 5, -2]
+
+
+def startup_clock(time, rise, width):
+    """Unit clock of the start-up cases: 1 ns edges, first rise at rise (ns), high for width (ns)."""
+    phase = (time * 1e9 - rise) % 250.0
+    level = np.clip(phase, 0.0, 1.0) - np.clip(phase - width, 0.0, 1.0)
+    return np.where(time * 1e9 < rise, 0.0, level)
+
+
+def startup_wave(path, pga_cm, sha_cm, currents, extra=()):
+    """Write a start-up waveform as ngspice wrdata does under wr_singlescale and wr_vecnames."""
+    offsets = np.array(STARTUP_OFFSETS) * 1e-9
+    time = (np.arange(STARTUP_PERIODS)[:, None] * STARTUP_PERIOD + offsets[None, :]).ravel()
+    clk_p1 = startup_clock(time, 175.0, 75.0)
+    clk_p2 = startup_clock(time, 12.5, 150.0)
+    columns = [
+        ("supply", 3.3 * np.minimum(time / 10e-6, 1.0)),
+        ("clk_p1", clk_p1),
+        ("clk_p2", clk_p2),
+        ("v(pgap)", pga_cm(time) + 0.05),
+        ("v(pgan)", pga_cm(time) - 0.05),
+        ("v(outp)", sha_cm(time) - 0.5),
+        ("v(outn)", sha_cm(time) + 0.5),
+    ]
+    columns += [(name, function(time)) for name, function in list(currents) + list(extra)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:<16}" for name in ["time"] + [name for name, _ in columns]) + "\n")
+        for k in range(time.size):
+            handle.write(" ".join(number(value) for value in [time[k]] + [vector[k] for _, vector in columns]) + " \n")
+
+
+def startup_cases(folder):
+    def after(start, level, tau):
+        return lambda t: 1.3 + level * np.exp(-np.maximum(t - start, 0.0) / tau)
+
+    def current(final, step, start, tau):
+        return lambda t: final + step * np.exp(-np.maximum(t - start, 0.0) / tau)
+
+    # Write exponential settling: PGA common mode last, 10 + ln(50) us
+    startup_wave(
+        folder / "startup_exp.txt",
+        after(10e-6, 0.5, 1e-6),
+        after(10e-6, -0.3, 0.5e-6),
+        [("ib_pga", current(10e-6, 2e-6, 0.0, 1.5e-6)), ("ib_sha", current(10e-6, -3e-6, 8e-6, 1e-6))],
+        [
+            ("peak_vrst", lambda t: -4.2e-3 * np.exp(-(((t - 2e-6) / 0.3e-6) ** 2))),
+            ("fwd_reft", lambda t: 1.5e-3 * np.maximum(1.0 - t / 4e-6, 0.0) - 1e-12),
+            ("fwd_pixel", lambda t: np.full(t.shape, -1e-15)),
+        ],
+    )
+
+    # Write a ringing SHA common mode, sampled at the end of each P1 from 10.2485 us
+    samples = 10.2485e-6 + STARTUP_PERIOD * np.arange(len(STARTUP_RING_MV) + 1)
+    ring = np.array(STARTUP_RING_MV + [0]) * 1e-3
+
+    def sha_ring(t):
+        return 1.3 + np.interp(t, samples, ring, left=ring[0], right=0.0)
+
+    startup_wave(
+        folder / "startup_ring.txt",
+        after(10e-6, 0.1, 0.3e-6),
+        sha_ring,
+        [("ib_pga", current(10e-6, 2e-6, 0.0, 1.5e-6)), ("ib_sha", current(10e-6, -3e-6, 6e-6, 1e-6))],
+    )
+
+    # Write a SHA common mode that never settles: 30 mV limit cycle from 8 us
+    def sha_cycle(t):
+        return 1.3 + 0.03 * np.sign(np.sin(2 * np.pi * t / 1.3e-6)) * (t > 8e-6)
+
+    startup_wave(
+        folder / "startup_never.txt",
+        after(10e-6, 0.1, 0.3e-6),
+        sha_cycle,
+        [("ib_pga", current(10e-6, 2e-6, 0.0, 1.5e-6))],
+    )
+    return ["startup_exp.txt", "startup_ring.txt", "startup_never.txt"]
+
+
 def make(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -167,6 +250,9 @@ def make(folder):
         "Circuit: ramp\nNo. of Data Rows : 4210\nNote: Simulation executed from .control section \n"
     )
     written += ["run_elapsed.log", "run_cpu.log", "run_plain.log"]
+
+    # Write the start-up waveforms
+    written += startup_cases(folder)
     return written
 
 

@@ -86,6 +86,9 @@ module sequencer_tb;
     return value >= first && value < after;
   endfunction
 
+  // The first row after reset is idle: no select and no strobe
+  bit idle_row;
+
   // Check one tick, sampled between MCLK edges
   task automatic check_tick();
     int         k, phase;
@@ -126,7 +129,7 @@ module sequencer_tb;
 
     // Pointer clock, input and clear
     want_clk    = line && window(phase, 1, 3);
-    want_sel_in = line && k == 0 && window(phase, 0, 4);
+    want_sel_in = line && k == 0 && window(phase, 0, 4) && !idle_row;
     want_clr    = tick < 2 || line && k == columns_now && window(phase, 3, 5);
     if (COL_CLK !== want_clk) fail(POINTER_TIMING, $sformatf("COL_CLK %b at tick %0d", COL_CLK, tick));
     if (SEL_IN !== want_sel_in) fail(POINTER_TIMING, $sformatf("SEL_IN %b at tick %0d", SEL_IN, tick));
@@ -140,7 +143,7 @@ module sequencer_tb;
 
     // Selects: column k in the P2 of period k, none in a dump or in period N
     want_select = '0;
-    if (want_p2 && k < columns_now && k < STAGES) want_select[k] = 1'b1;
+    if (want_p2 && k < columns_now && k < STAGES && !idle_row) want_select[k] = 1'b1;
     if (SEL !== want_select) begin
       if ($countones(SEL) > 1)
         fail(POINTER_SELECT, $sformatf("%0d selects at tick %0d, period %0d", $countones(SEL), tick, k));
@@ -152,7 +155,7 @@ module sequencer_tb;
     end
 
     // Strobe and sample identity
-    want_strobe = line && k >= 1 && phase == 5;
+    want_strobe = line && k >= 1 && phase == 5 && !idle_row;
     if (STROBE !== want_strobe) fail(STROBE_ID, $sformatf("STROBE %b at tick %0d", STROBE, tick));
     if (STROBE === 1'b1) begin
       strobes++;
@@ -199,10 +202,12 @@ module sequencer_tb;
     if (started) begin
       tick++;
       if (tick == row_length) begin
-        if (strobes != columns_now)
-          fail(STROBE_ID, $sformatf("%0d strobes in row %0d, expected %0d", strobes, row_index, columns_now));
+        if (strobes != (idle_row ? 0 : columns_now))
+          fail(STROBE_ID, $sformatf("%0d strobes in row %0d, expected %0d", strobes, row_index,
+                                    idle_row ? 0 : columns_now));
         close_row();
         rows_closed++;
+        idle_row = 1'b0;
         open_row((row_index + 1) % 4);
       end
       check_tick();
@@ -239,6 +244,7 @@ module sequencer_tb;
 
     run_failures = 0;
     rows_closed  = 0;
+    idle_row     = 1'b1;
     started      = 1'b0;
     foreach (failed_in_row[i]) failed_in_row[i] = 1'b0;
 
