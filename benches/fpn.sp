@@ -10,14 +10,15 @@ dark column offsets over 16 columns
 .include benches/fpn_columns.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies, references and bias current through their source impedance, ramped up in 1 us
+* supplies and bias current through their source impedance, ramped up in 1 us, VRST present
+* from the start so that the reset devices, on until the drivers are powered, set every pixel
 * The run starts from zero (uic) because the operating point of the whole slice with its
 * switched-capacitor nodes does not converge.
 vdda vdda_s 0 pwl(0 0 1u {vdd})
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 pwl(0 0 1u {vddd})
 rddd vddd_s vddd 1
-vrst vrst_s 0 pwl(0 0 1u {vrst})
+vrst vrst_s 0 pwl(0 0 10n {vrst})
 rrst vrst_s vrst 10
 vreft reft_s 0 pwl(0 0 1u {reft})
 rreft reft_s reft 50
@@ -28,6 +29,7 @@ vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
 * sequencer: reset released at 3 us, gain code 3 (gain 2), sixteen columns
+* Row 0 is the idle first line after reset, row 1 is read dark and row 2 lit.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
 rrstn rstn_s rstn 100
 vhi hi 0 pwl(0 0 1u {vddd})
@@ -36,8 +38,8 @@ xseq vddd 0 rstn hi hi lo lo lo lo lo hi lo lo lo lo
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
 
-* light on row 1 only, for the gain from the pixel node to the output
-vlight light_gain 0 9.7e-3
+* light on row 2 only, for the gain from the pixel node to the output: about 0.25 V at the column
+vlight light_gain 0 3.9e-3
 
 * slice with column 0, then columns 1 to 15 and the replica
 xslice vdda 0 vddd vrst ibias reft refb pd0_3 pd0_2 pd0_1 pd0_0 outp outn
@@ -49,7 +51,6 @@ xslice vdda 0 vddd vrst ibias reft refb pd0_3 pd0_2 pd0_1 pd0_0 outp outn
 etrk trk 0 p1 0 {vdd/vddd}
 etrkb trkb vdda p1 0 {-vdd/vddd}
 xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
-.ic v(pd0_0)=2.8 v(pd0_1)=2.8 v(pd1_0)=2.8 v(pd1_1)=2.8 v(pd2_0)=2.8 v(pd2_1)=2.8 v(pd3_0)=2.8 v(pd3_1)=2.8 v(pd4_0)=2.8 v(pd4_1)=2.8 v(pd5_0)=2.8 v(pd5_1)=2.8 v(pd6_0)=2.8 v(pd6_1)=2.8 v(pd7_0)=2.8 v(pd7_1)=2.8 v(pd8_0)=2.8 v(pd8_1)=2.8 v(pd9_0)=2.8 v(pd9_1)=2.8 v(pd10_0)=2.8 v(pd10_1)=2.8 v(pd11_0)=2.8 v(pd11_1)=2.8 v(pd12_0)=2.8 v(pd12_1)=2.8 v(pd13_0)=2.8 v(pd13_1)=2.8 v(pd14_0)=2.8 v(pd14_1)=2.8 v(pd15_0)=2.8 v(pd15_1)=2.8
 
 * A relative tolerance of 1e-4 stops the run at the first dump edge (timestep too small in the
 * level shifters), so the slice benches run at 1e-3.
@@ -59,12 +60,14 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 * XSPICE drops trtol to 1 when a deck holds 'A' devices, which doubles the run, so the analog
 * default of 7 is set again to keep the run inside its budget
 set xtrtol=7
-save v(strobe) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
-+ v(pd0_0) v(pd0_1) v(pd1_0) v(pd1_1) v(pd2_0) v(pd2_1) v(pd3_0) v(pd3_1) v(pd4_0) v(pd4_1) v(pd5_0) v(pd5_1) v(pd6_0) v(pd6_1) v(pd7_0) v(pd7_1) v(pd8_0) v(pd8_1) v(pd9_0) v(pd9_1) v(pd10_0) v(pd10_1) v(pd11_0) v(pd11_1) v(pd12_0) v(pd12_1) v(pd13_0) v(pd13_1) v(pd14_0) v(pd14_1) v(pd15_0) v(pd15_1)
-tran 10n 23.8u uic
+* A largest step of 2 ns: at 10 ns the run stopped at sequencer edges with "timestep too small"
+* in the photodiodes' junctions
+save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
++ v(pd0_1) v(pd0_2) v(pd1_1) v(pd1_2) v(pd2_1) v(pd2_2) v(pd3_1) v(pd3_2) v(pd4_1) v(pd4_2) v(pd5_1) v(pd5_2) v(pd6_1) v(pd6_2) v(pd7_1) v(pd7_2) v(pd8_1) v(pd8_2) v(pd9_1) v(pd9_2) v(pd10_1) v(pd10_2) v(pd11_1) v(pd11_2) v(pd12_1) v(pd12_2) v(pd13_1) v(pd13_2) v(pd14_1) v(pd14_2) v(pd15_1) v(pd15_2)
+tran 2n 34.2u uic
 set wr_singlescale
-wrdata fpn_wave.txt v(strobe) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr)
-+ v(smp_p)-v(smp_n) v(pd0_0) v(pd0_1) v(pd1_0) v(pd1_1) v(pd2_0) v(pd2_1) v(pd3_0) v(pd3_1) v(pd4_0) v(pd4_1) v(pd5_0) v(pd5_1) v(pd6_0) v(pd6_1) v(pd7_0) v(pd7_1) v(pd8_0) v(pd8_1) v(pd9_0) v(pd9_1) v(pd10_0) v(pd10_1) v(pd11_0) v(pd11_1) v(pd12_0) v(pd12_1) v(pd13_0) v(pd13_1) v(pd14_0) v(pd14_1) v(pd15_0) v(pd15_1)
+wrdata fpn_wave.txt v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr)
++ v(smp_p)-v(smp_n) v(pd0_1) v(pd0_2) v(pd1_1) v(pd1_2) v(pd2_1) v(pd2_2) v(pd3_1) v(pd3_2) v(pd4_1) v(pd4_2) v(pd5_1) v(pd5_2) v(pd6_1) v(pd6_2) v(pd7_1) v(pd7_2) v(pd8_1) v(pd8_2) v(pd9_1) v(pd9_2) v(pd10_1) v(pd10_2) v(pd11_1) v(pd11_2) v(pd12_1) v(pd12_2) v(pd13_1) v(pd13_2) v(pd14_1) v(pd14_2) v(pd15_1) v(pd15_2)
 rusage totalcputime
 .endc
 .end

@@ -73,8 +73,15 @@ xpga busp busn pgap pgan vcm ib_pga p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b en2
 xsha pgap pgan outp outn vcm reft refb ib_sha p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 sha
 xadc outp outn smp_p smp_n p1e p1eb vdda 0 adc_frontend
 
-* The operating point fails at the slow corners with a relative tolerance of 1e-4, so 1e-3
-.option method=gear reltol=1e-3
+* DC level of each cmc for the operating point; 1 GOhm is open during the run
+bpset pset 0 v = v(xpga.cmref) + (v(pgap) + v(pgan))/2 - v(vcm)
+rpset pset xpga.cmc 1e9
+bsset sset 0 v = v(xsha.cmref) + (v(outp) + v(outn))/2 - v(vcm)
+rsset sset xsha.cmc 1e9
+
+* The operating point fails at the slow corners with a relative tolerance of 1e-4, so 1e-3, and
+* 1 TOhm from every node to ground gives the capacitor-only nodes a DC path (4 s with 4 pF)
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(smp_p) v(smp_n) v(outp) v(outn) v(pgap) v(pgan) v(swing)
 tran 0.5n 8u

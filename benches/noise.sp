@@ -103,12 +103,12 @@ xsha pgap pgan outp outn vcm reft refb ib_sha p1 p1b p1e p1eb p2 p2b p2e p2eb vd
 xadc outp outn smp_p smp_n p1e p1eb vdda 0 adc_frontend
 
 * DC keepers for the nodes that only capacitors hold
-* A held phase leaves the summing nodes, the CMFB gates and the hold plates without a DC path,
-* and a floating node stops the operating point. Noiseless 10 MOhm resistors give each its level
-* (SHA output at the dark level, CMFB at its balance), with poles below 20 kHz. They are kept
-* this low on purpose: a larger keeper turns the leakage noise of the off switches (511 idle
-* columns on the bus) into a large output noise below its pole, which the running circuit resets
-* every cycle. At 1 GOhm that artefact added about 100 uV to the PGA output.
+* A held phase leaves the summing nodes, the CMFB gates and the hold plates (the idle columns'
+* too) without a DC path, and a floating node stops the operating point. Noiseless 10 MOhm
+* resistors give each its level (SHA output at the dark level, CMFB at its balance), with poles
+* below 20 kHz. They are kept this low on purpose: a larger keeper turns the leakage noise of the
+* off switches (511 idle columns on the bus) into a large output noise below its pole, which the
+* running circuit resets every cycle. At 1 GOhm that artefact added about 100 uV to the PGA output.
 rkbp busp pgan 10meg noisy=0
 rkbn busn pgap 10meg noisy=0
 vksn ksn outp {(reft-refb)/2}
@@ -129,6 +129,11 @@ vkbr kbr 0 0
 rkbr xcol.xsh.br kbr 10meg noisy=0
 rkap smp_p outp 10meg noisy=0
 rkan smp_n outn 10meg noisy=0
+vkrep krep 0 1.6
+rkrcs xrep.xsh.cs krep 10meg noisy=0
+rkrcr xrep.xsh.cr krep 10meg noisy=0
+rkrbs xrep.xsh.bs 0 10meg noisy=0
+rkrbr xrep.xsh.br 0 10meg noisy=0
 
 * sampled quantities, noiseless
 * Bus: the charge frozen at the end of reset is the whole bus's, so its noise is read as the mean
@@ -171,6 +176,7 @@ let vcm = v(vcm)
 set vcm = "$&vcm"
 let kt = 1.380649e-23 * (v(celsius) + 273.15)
 set kt = "$&kt"
+alter vkrep dc=$vcol
 echo "column_v = $vcol"
 
 * check that the kit's poly resistor and MOS make noise
@@ -236,27 +242,6 @@ let uv = onoise_total * 1e6
 echo "adc_noise_uv = $&uv"
 setplot previous
 wrdata noise_sha.txt onoise_spectrum
-
-* hold P2: column transfers into the PGA, SHA tracks; plates and bus at their transfer levels
-alter @vp1[pwl] = [ 0 0 1 0 ]
-alter @vp1e[pwl] = [ 0 0 1 0 ]
-alter @vp1b[pwl] = [ 0 $&vhi 1 $&vhi ]
-alter @vp1eb[pwl] = [ 0 $&vhi 1 $&vhi ]
-alter @vp2[pwl] = [ 0 $&vhi 1 $&vhi ]
-alter @vp2e[pwl] = [ 0 $&vhi 1 $&vhi ]
-alter @vp2b[pwl] = [ 0 0 1 0 ]
-alter @vp2eb[pwl] = [ 0 0 1 0 ]
-let lift = $vcol + $vcm
-alter vkcs dc=$&lift
-alter vkcr dc=$&lift
-alter vkbs dc=$vcm
-alter vkbr dc=$vcm
-noise v(ssmp) vwit dec 10 1 10g
-set noise_transfer = "$&onoise_total"
-let uv = onoise_total * 1e6
-echo "sha_sample_noise_uv = $&uv"
-setplot previous
-wrdata noise_transfer.txt onoise_spectrum
 
 * measure the bus and SHA gains: reset, transfer and amplify, then again with a bus offset
 * held at the end of reset
@@ -326,6 +311,32 @@ let step_mv = (held_c - $held_a) * 1e3
 set pga_gain = "$&pga_gain"
 echo "held_step_mv = $&step_mv"
 echo "pga_gain = $pga_gain"
+alter rkbp resistance=10meg
+alter rkbn resistance=10meg
+alter rksn resistance=10meg
+alter rksp resistance=10meg
+save all
+
+* hold P2: column transfers into the PGA, SHA tracks; plates and bus at their transfer levels
+alter @vp1[pwl] = [ 0 0 1 0 ]
+alter @vp1e[pwl] = [ 0 0 1 0 ]
+alter @vp1b[pwl] = [ 0 $&vhi 1 $&vhi ]
+alter @vp1eb[pwl] = [ 0 $&vhi 1 $&vhi ]
+alter @vp2[pwl] = [ 0 $&vhi 1 $&vhi ]
+alter @vp2e[pwl] = [ 0 $&vhi 1 $&vhi ]
+alter @vp2b[pwl] = [ 0 0 1 0 ]
+alter @vp2eb[pwl] = [ 0 0 1 0 ]
+let lift = $vcol + $vcm
+alter vkcs dc=$&lift
+alter vkcr dc=$&lift
+alter vkbs dc=$vcm
+alter vkbr dc=$vcm
+noise v(ssmp) vwit dec 10 1 10g
+set noise_transfer = "$&onoise_total"
+let uv = onoise_total * 1e6
+echo "sha_sample_noise_uv = $&uv"
+setplot previous
+wrdata noise_transfer.txt onoise_spectrum
 
 * refer each term through the gain from the pixel node
 let at_pga = $follower_gain * $pga_gain

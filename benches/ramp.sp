@@ -85,10 +85,12 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 * XSPICE drops trtol to 1 when a deck holds 'A' devices, which doubles the run, so the analog
 * default of 7 is set again to keep the run inside its budget
 set xtrtol=7
+* A largest step of 2 ns: at 10 ns the run stopped at sequencer edges with "timestep too small"
+* in the photodiodes' junctions
 save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
 + v(xslice.xcol0.col) v(xcol1.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + i(vdda) i(vrst) v(vdda_s) v(vrst_s) v(vdda) v(rst_b3) v(xslice.xcol0.xsh.cs)
-tran 10n 89u uic
+tran 2n 89u uic
 let pwr = -v(vdda_s)*i(vdda) - v(vrst_s)*i(vrst)
 let gd_follower = v(vdda) - v(pd7)
 let gd_reset = v(rst_b3) - v(pd7)

@@ -109,3 +109,51 @@ Gain bench phases repeating at the wrong period
 The first gains bench gave gains of 0.38 to 1.27 instead of 1 to 4, because its piecewise-linear
 phase sources repeated from their last point (604 ns and 1.001 us) rather than every 1 us, so SHB
 grounded the hold capacitors during a transfer. Each repeating source now ends exactly at 1 us.
+
+Noise bench operating points
+----------------------------
+
+In a held phase the summing nodes, the CMFB gates and the hold plates see only capacitors, so the
+operating points of the noise bench did not converge. The bench holds them with noiseless 10 MOhm
+keepers, which put their poles under 20 kHz. At 1 TOhm, gmin and junction leakage at 70 C set the
+plates at the wrong level, and at 1 GOhm the keepers turned the off-switch leakage into about
+100 uV of false noise below 100 Hz. ``alter`` on the DC value of a source that also has a PWL was
+lost whenever the operating point fell back to a transient one, so the phase sources are PWL only.
+
+Read noise over its budget
+--------------------------
+
+The noise bench gives 227 to 246 uV at 70 C (noise, every corner), under the limit and the
+stretch but over the 200 uV budget. The column term is 109 uV against 75 because the follower and
+the cascoded sink add about as much thermal noise as the 4 pF kT/C. The PGA reset term is 144 to
+165 uV against 135 because the gain from the bus to the output is 4.7 to 5.2, about 10 pF of bus
+capacitance against 2 pF of CF. The transfer term, 121 to 130 uV against 95, includes the SHA's
+tracking noise.
+
+Reference current at power-up
+-----------------------------
+
+With REFT present from t = 0 and VDDA ramping, REFT forward-biases the n-well of the SHA's PMOS
+reference switch until VDDA passes about 1.1 V: 3 to 4 mA peak from REFT (startup, every corner).
+The pixel reset junction stays off because its well is on VRST. The architecture keeps REFT and
+REFB within VDDA + 0.3 V by sequencing, and the startup bench deliberately breaks that rule to
+print the current.
+
+Photodiode junctions at sequencer edges
+---------------------------------------
+
+With a largest time step of 10 ns the slice benches stopped at sequencer edges with "timestep too
+small", naming the darea diode of a bench photodiode (ramp, tt, at 9.1, 9.6 and 71 us in
+different runs). Looser tolerances, gmin, rshunt, trapezoidal or first-order integration, a
+second-order trtol, slower bridge edges and other d_cosim delays each stopped at the same or an
+earlier edge; a 4.8 pF capacitor in place of the dantenna ran through. The cause was not found.
+The slice benches run with a largest step of 2 ns, which ran through, at about twice the CPU time.
+
+Plate short lifted the floating plates above VDDA
+-------------------------------------------------
+
+The 40 um plate short and the bus switches opened on one edge. The short's channel charge then
+landed on the floating column-side plates, whose only capacitance to ground is their junctions,
+and lifted them to 3.72 V, above VDDA (ramp, tt, plate_max_v). The bus switches now open two
+inverter stages after the short, so its charge goes through CH onto the bus as common mode, after
+the SHA has sampled.

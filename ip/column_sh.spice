@@ -26,10 +26,18 @@ xmna4 nand_mid p2 vssa vssa sg13_hv_nmos w=4u l=0.6u m={copies}
 xmxi1 xfer xfer_b vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
 xmxi2 xfer xfer_b vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
 
+* Delay the bus switches by two stages, so the plate short opens while the plates still hang on
+* the bus. Its 40 um of channel charge then lands on the bus as common mode, after the SHA has
+* sampled, instead of lifting the floating plates above VDDA.
+xmxd1 xfer_d xfer vdda vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmxd2 xfer_d xfer vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmxd3 xfer_bus xfer_d vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
+xmxd4 xfer_bus xfer_d vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
+
 * bus switches: bus sits at VCM = 1.3 V, NMOS with Vgs of 2 V; about 4 fF of junction on the bus,
 * 2 pF over 511 idle columns, and a few hundred Ohm in series with CH
-xmbp bs xfer busp vssa sg13_hv_nmos w=6u l=0.6u m={copies}
-xmbn br xfer busn vssa sg13_hv_nmos w=6u l=0.6u m={copies}
+xmbp bs xfer_bus busp vssa sg13_hv_nmos w=6u l=0.6u m={copies}
+xmbn br xfer_bus busn vssa sg13_hv_nmos w=6u l=0.6u m={copies}
 
 * plate short: the column-side plates rise to VCOL + VCM (up to 3.0 V), where the PMOS carries it;
 * 40u keeps its resistance in series with CH under the bus's own at ss_hot

@@ -10,21 +10,26 @@ from meas.ramp import _edges
 ID_BITS = 4
 
 
+DARK_ROW = 1
+LIT_ROW = 2
+
+
 def reads_from_waves(time, vectors, columns, logic_high, settle=5e-9):
     """Return {(row, column): (vdiff, pixel swing)} from the fpn deck's waveforms.
 
-    vectors holds, in order, STROBE, ROW_ID[0], COL_ID[3:0], SHS, SHR, the
-    ADC front end's held difference, then the pixel nodes of rows 0 and 1
-    of each column. Each STROBE belongs to the last dump before it; the
-    pixel swing is the node at the end of SHR less the node at the end of SHS.
+    vectors holds, in order, STROBE, ROW_ID[1:0], COL_ID[3:0], SHS, SHR, the
+    ADC front end's held difference, then the pixel nodes of the dark and
+    the lit row of each column. Each STROBE belongs to the last dump before
+    it; the pixel swing is the node at the end of SHR less the node at the
+    end of SHS.
     """
-    expected = 9 + 2 * columns
+    expected = 10 + 2 * columns
     if len(vectors) != expected:
         raise MeasError(f"{len(vectors)} waveform(s), the fpn deck writes {expected}")
-    strobe, rowid0 = vectors[0], vectors[1]
-    colid = vectors[2:2 + ID_BITS]
-    shs, shr, vdiff = vectors[6], vectors[7], vectors[8]
-    pixels = vectors[9:]
+    strobe, rowid1, rowid0 = vectors[0], vectors[1], vectors[2]
+    colid = vectors[3:3 + ID_BITS]
+    shs, shr, vdiff = vectors[7], vectors[8], vectors[9]
+    pixels = vectors[10:]
     level = logic_high / 2
 
     rises = _edges(time, strobe, level, True)
@@ -37,7 +42,9 @@ def reads_from_waves(time, vectors, columns, logic_high, settle=5e-9):
         if after.size == 0:
             continue
         middle = 0.5 * (rise + after[0])
-        row = int(np.interp(middle, time, rowid0) > level)
+        row = 2 * int(np.interp(middle, time, rowid1) > level) + int(np.interp(middle, time, rowid0) > level)
+        if row not in (DARK_ROW, LIT_ROW):
+            continue
         column = 0
         for bit in colid:
             column = 2 * column + int(np.interp(middle, time, bit) > level)
@@ -49,21 +56,21 @@ def reads_from_waves(time, vectors, columns, logic_high, settle=5e-9):
         signals = signal_end[signal_end < dumps[-1]]
         if signals.size == 0:
             raise MeasError(f"dump ending at {dumps[-1]:g} s has no signal sample")
-        pixel = pixels[2 * column + row]
+        pixel = pixels[2 * column + (row == LIT_ROW)]
         swing = np.interp(dumps[-1] - settle, time, pixel) - np.interp(signals[-1] - settle, time, pixel)
         reads[(row, column)] = (float(np.interp(after[0] + settle, time, vdiff)), float(swing))
     return reads
 
 
 def fpn_figures(reads, columns):
-    """Return (sigma at the pixel node V, mean dark output V, gain) from dark row 0 and lit row 1."""
-    missing = [(row, column) for row in (0, 1) for column in range(columns) if (row, column) not in reads]
+    """Return (sigma at the pixel node V, mean dark output V, gain) from the dark and the lit row."""
+    missing = [(row, column) for row in (DARK_ROW, LIT_ROW) for column in range(columns) if (row, column) not in reads]
     if missing:
         raise MeasError(f"no read of row, column {missing[0]} (and {len(missing) - 1} more)")
-    dark = np.array([reads[(0, column)][0] for column in range(columns)])
-    lit = np.array([reads[(1, column)][0] for column in range(columns)])
-    dark_swing = np.array([reads[(0, column)][1] for column in range(columns)])
-    lit_swing = np.array([reads[(1, column)][1] for column in range(columns)])
+    dark = np.array([reads[(DARK_ROW, column)][0] for column in range(columns)])
+    lit = np.array([reads[(LIT_ROW, column)][0] for column in range(columns)])
+    dark_swing = np.array([reads[(DARK_ROW, column)][1] for column in range(columns)])
+    lit_swing = np.array([reads[(LIT_ROW, column)][1] for column in range(columns)])
     step = float(np.mean(lit_swing - dark_swing))
     if not step > 0.05:
         raise MeasError(f"the lit row moved the pixel nodes by {step * 1e3:.3g} mV, too little for a gain")
@@ -76,7 +83,7 @@ def fpn_figures(reads, columns):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="meas.fpn",
-        description="Column offset sigma at the pixel node, from a dark row and a lit row of the fpn deck.",
+        description="Column offset sigma at the pixel node, from the dark row 1 and the lit row 2 of the fpn deck.",
     )
     parser.add_argument("--waves", default="fpn_wave.txt", help="waveform file in the run folder")
     parser.add_argument("--columns", type=int, default=16, help="real columns (default 16)")

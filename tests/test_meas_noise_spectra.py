@@ -34,7 +34,8 @@ def test_white_noise_through_double_sampling():
     gap, top, level = 3.5e-6, 1e8, 1e-16
     f = np.concatenate(([1e-3], decades(1, top, 10)))
     found = np.sum(spectrum_power(f, np.full(f.size, math.sqrt(level)), gap=gap))
-    expected = level * (2 * (top - 1e-3) - (math.sin(2 * math.pi * top * gap) - math.sin(2 * math.pi * 1e-3 * gap)) / (math.pi * gap))
+    ripple = (math.sin(2 * math.pi * top * gap) - math.sin(2 * math.pi * 1e-3 * gap)) / (math.pi * gap)
+    expected = level * (2 * (top - 1e-3) - ripple)
     assert found == pytest.approx(expected, rel=1e-6)
 
 
@@ -49,7 +50,8 @@ def test_double_sampling_removes_flicker():
     assert cancelled == pytest.approx(2e-10 * math.pi**2 * 3.5e-6**2 * 1e8, rel=0.02)
     wide = decades(1, 1e9, 20)
     white = np.full(wide.size, 1e-8)
-    assert np.sum(spectrum_power(wide, white, gap=3.5e-6)) == pytest.approx(2 * np.sum(spectrum_power(wide, white)), rel=1e-3)
+    doubled = 2 * np.sum(spectrum_power(wide, white))
+    assert np.sum(spectrum_power(wide, white, gap=3.5e-6)) == pytest.approx(doubled, rel=1e-3)
 
 
 def test_edge_shares_of_a_flat_spectrum():
