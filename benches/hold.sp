@@ -10,17 +10,17 @@ vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 1
 vrst vrst_s 0 {vrst}
 rrst vrst_s vrst 10
-vcm vcm_s 0 1.3
-rcm vcm_s vcm 100
+ibias ibias_s ibias {ibias}
+vibias vdda ibias_s 0
+ribias vdda ibias_s 100meg
 
-* column bias: a kit diode fed from the bench at 3 uA
-ibn vdda vbn 3u
-xmdn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u
-ibc vdda vbc 3u
-xmdc vbc vbc 0 0 sg13_hv_nmos w=0.25u l=4u
+* references and column bias lines from the bias block, OTA currents into bench loads
+xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
+rpga ib_pga 0 10k
+rsha ib_sha 0 10k
 
 * bus held at VCM
-vbus vbus_s 0 1.3
+vbus vbus_s 0 {0.394*vdd}
 rbusp vbus_s busp 1k
 rbusn vbus_s busn 1k
 

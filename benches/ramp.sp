@@ -4,7 +4,7 @@ illumination ramp through the whole slice
 .include ip/pga_cds.spice
 .include ip/sha.spice
 .include ip/readout_slice.spice
-.include benches/photodiode.spice
+.include benches/photodiode_linear.spice
 .include benches/adc_frontend.spice
 .include benches/sequencer_io.spice
 .include benches/ramp_light.inc
@@ -43,14 +43,14 @@ xseq vddd 0 rstn hi hi lo lo lo lo lo col4 lo lo col1 lo
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
 
 * photodiodes of the two real columns, one light each
-xpd0 pd0 light_r0c0 0 photodiode
-xpd1 pd1 light_r1c0 0 photodiode
-xpd2 pd2 light_r2c0 0 photodiode
-xpd3 pd3 light_r3c0 0 photodiode
-xpd4 pd4 light_r0c1 0 photodiode
-xpd5 pd5 light_r1c1 0 photodiode
-xpd6 pd6 light_r2c1 0 photodiode
-xpd7 pd7 light_r3c1 0 photodiode
+xpd0 pd0 light_r0c0 0 photodiode_linear
+xpd1 pd1 light_r1c0 0 photodiode_linear
+xpd2 pd2 light_r2c0 0 photodiode_linear
+xpd3 pd3 light_r3c0 0 photodiode_linear
+xpd4 pd4 light_r0c1 0 photodiode_linear
+xpd5 pd5 light_r1c1 0 photodiode_linear
+xpd6 pd6 light_r2c1 0 photodiode_linear
+xpd7 pd7 light_r3c1 0 photodiode_linear
 
 * slice with column 0
 xslice vdda 0 vddd vrst ibias reft refb pd3 pd2 pd1 pd0 outp outn
@@ -63,34 +63,32 @@ xcol1 pd7 pd6 pd5 pd4 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv
 + shs_hv shr_hv shb_hv cbias_hv p2_col col_clk col_clr_n sel_1 sel_2 busp busn vbn vbc vrst vcm vddd vdda 0 column
 
 * the other 511 columns: one replica under column 0's light, never selected
-xpdr0 pdr0 light_r0c0 0 photodiode copies=511
-xpdr1 pdr1 light_r1c0 0 photodiode copies=511
-xpdr2 pdr2 light_r2c0 0 photodiode copies=511
-xpdr3 pdr3 light_r3c0 0 photodiode copies=511
+xpdr0 pdr0 light_r0c0 0 photodiode_linear copies=511
+xpdr1 pdr1 light_r1c0 0 photodiode_linear copies=511
+xpdr2 pdr2 light_r2c0 0 photodiode_linear copies=511
+xpdr3 pdr3 light_r3c0 0 photodiode_linear copies=511
 xrep pdr3 pdr2 pdr1 pdr0 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
 + shs_hv shr_hv shb_hv cbias_hv p2_col col_clk col_clr_n 0 sel_r busp busn vbn vbc vrst vcm vddd vdda 0 column copies=511
 
 * ADC front end, tracking in P1 of the sequencer, shifted to 3.3 V at the bench
 etrk trk 0 p1 0 {vdd/vddd}
 etrkb trkb vdda p1 0 {-vdd/vddd}
-.ic v(pd0)=2.8 v(pd1)=2.8 v(pd2)=2.8 v(pd3)=2.8 v(pd4)=2.8 v(pd5)=2.8 v(pd6)=2.8 v(pd7)=2.8
-.ic v(pdr0)=2.8 v(pdr1)=2.8 v(pdr2)=2.8 v(pdr3)=2.8
 xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 
 * A relative tolerance of 1e-4 stops the run at the first dump edge (timestep too small in the
-* level shifters), so the slice benches run at 1e-3.
-.option reltol=1e-3
+* level shifters), so the slice benches run at 1e-3. 1 fF from every node to ground (cshunt) let the
+* run through sequencer edges where it otherwise stopped with "timestep too small"; every node
+* already holds several fF.
+.option reltol=1e-3 cshunt=1e-15
 
 .control
 * XSPICE drops trtol to 1 when a deck holds 'A' devices, which doubles the run, so the analog
 * default of 7 is set again to keep the run inside its budget
 set xtrtol=7
-* A largest step of 2 ns: at 10 ns the run stopped at sequencer edges with "timestep too small"
-* in the photodiodes' junctions
 save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
 + v(xslice.xcol0.col) v(xcol1.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + i(vdda) i(vrst) v(vdda_s) v(vrst_s) v(vdda) v(rst_b3) v(xslice.xcol0.xsh.cs)
-tran 2n 89u uic
+tran 10n 89u uic
 let pwr = -v(vdda_s)*i(vdda) - v(vrst_s)*i(vrst)
 let gd_follower = v(vdda) - v(pd7)
 let gd_reset = v(rst_b3) - v(pd7)

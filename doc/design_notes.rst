@@ -139,15 +139,31 @@ The pixel reset junction stays off because its well is on VRST. The architecture
 REFB within VDDA + 0.3 V by sequencing, and the startup bench deliberately breaks that rule to
 print the current.
 
-Photodiode junctions at sequencer edges
----------------------------------------
+Slice benches stopping with "timestep too small"
+------------------------------------------------
 
-With a largest time step of 10 ns the slice benches stopped at sequencer edges with "timestep too
-small", naming the darea diode of a bench photodiode (ramp, tt, at 9.1, 9.6 and 71 us in
-different runs). Looser tolerances, gmin, rshunt, trapezoidal or first-order integration, a
-second-order trtol, slower bridge edges and other d_cosim delays each stopped at the same or an
-earlier edge; a 4.8 pF capacitor in place of the dantenna ran through. The cause was not found.
-The slice benches run with a largest step of 2 ns, which ran through, at about twice the CPU time.
+The ramp and fpn benches stop at unpredictable points with "timestep too small", naming a bench
+photodiode's darea diode, VDDA or a pixel node. They stop at sequencer edges and, in some runs,
+during the supply ramp before any edge. The attempts so far, each a whole run at tt unless named:
+
+1. Solver settings on the 12 us start of the ramp, one at a time: looser abstol and vntol, gmin of
+   1e-10, rshunt of 1e12, trapezoidal and first-order integration, trtol of 1 and 7, itl4 of 50,
+   1 ns bridge edges, d_cosim delays of 7.3, 20 and 50 ns. Each stopped at the same or an earlier
+   edge.
+2. The largest step cut from 10 ns to 5 ns and 2 ns: the ramp stopped at 33.5 us and 46.7 us.
+3. A 4.8 pF capacitor in place of the dantenna ran the whole ramp once (89 us in 16.8 min at tt,
+   12.7 LSB, 0.37% INL, 14.0 mW), so the ramp and fpn benches now use the bench cell
+   photodiode_linear, the dantenna's 4.8 pF at 2.5 V reverse without its 0.3 nA of dark current.
+   The next sign-off run still stopped at three of four corners, now naming VDDA.
+4. 1 fF from every node to ground (``cshunt=1e-15``), small against the several fF every node
+   holds, took the 12 us start through. The sign-off run then stopped the ramp at tt (26.6 us),
+   ss_cold (10.7 us) and ff_cold (0.26 us) and two of three fpn samples (0.43 us), and met the
+   ramp rows at ss_hot (9.4 LSB, 0.44% INL).
+5. A start from the operating point instead of ``uic``, with rshunt and the cmc keepers of the
+   block benches: the operating point of the whole slice did not converge.
+
+The cause is not found. The function, INL, power and FPN rows stay open in the pending list with
+the best figures above. The block benches keep the dantenna.
 
 Plate short lifted the floating plates above VDDA
 -------------------------------------------------

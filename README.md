@@ -28,12 +28,40 @@ sequencer on the 1.2 V core drives the slice through level shifters.
  bias: IBIAS 10 uA in --> column bias lines, OTA bias, VCM 1.3 V, clamp level
 ```
 
-The review of the plan is kept in doc/design_review.rst, and every design failure met on the way in
-doc/design_notes.rst. The datasheet is not written yet.
+The review of the plan is kept in the Design review document under doc/, and every design failure
+met on the way in the Design notes beside it. The datasheet is not written yet.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from `signoff run signoff/readout.toml` on the tree of the commit that
+added it (2026-12-20), every figure on the schematic. Rows without a figure are open in signoff/pending:
+ngspice stopped the ramp at three of four corners and every fpn sample with "timestep too small"
+(Design notes, "Slice benches stopping with timestep too small"), and the real-number model does
+not exist yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Illumination ramp codes against expected, typical | at most 82 |  | LSB |  |  |  | not measured |
+| Illumination ramp codes against expected | at most 82 |  | LSB |  |  |  | not measured |
+| Endpoint INL at gain 2, extracted core | at most 1 |  | % |  |  |  | not measured |
+| Endpoint INL at gain 2, stretch | at most 0.3 |  | % |  |  |  | not measured (stretch) |
+| Ratio error between any two gain codes | at most 0.5 | 0.095839 | % | ff_cold | 0.059359 | 0.095839 | met on the schematic |
+| Column offset sigma at gain 2, pixel node, no trim | at most 2 |  | mV |  |  |  | not measured |
+| Full-scale step at gain 2 to 1 mV, extracted core | at most 110 | 99.832 | ns | ss_hot | 67.006 | 99.832 | met on the schematic |
+| Differential loop phase margin, PGA at gain 0.5 | at least 55 | 79.307 | deg | ff_cold | 79.307 | 84.632 | met on the schematic |
+| Differential loop phase margin, SHA | at least 55 | 77.971 | deg | ff_cold | 77.971 | 82.174 | met on the schematic |
+| CMFB loop phase margin, capacitors in hold | at least 55 | 100.94 | deg | ss_hot | 100.94 | 102.21 | met on the schematic |
+| Power-up to settled bias and output common modes | at most 20 | 2.84 | us | ff_cold | 1.6845 | 2.84 | met on the schematic |
+| Read noise at gain 2, pixel node, estimate from .noise | at most 400 | 245.67 | uV rms | ff_cold temp=70 | 226.99 | 245.67 | met on the schematic |
+| Read noise, stretch | at most 250 | 245.67 | uV rms | ff_cold temp=70 | 226.99 | 245.67 | met on the schematic (stretch) |
+| Analog power | at most 15 |  | mW |  |  |  | not measured |
+| Model against transistors over the ramp | at most 2 |  | mV |  |  |  | not measured |
+| Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed sequencer DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst slack at the slow corner, 5% derate | at least 0 | 0.33494 | ns | tt | 0.33494 | 0.33494 | met |
+| Worst slack at the fast corner, 5% derate | at least 0 | 0.084516 | ns | tt | 0.084516 | 0.084516 | met |
+| CHS - CHR droop over a 135 us hold, fast process at 70 C | at most 0.2 | 0.1817 | mV | ff_cold temp=70 | 0.1817 | 0.1817 | met on the schematic |
 
 ## Sign-off
 
@@ -51,7 +79,7 @@ Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with numpy, pyte
 
 | Command | What it does |
 |---|---|
-| `make demo` | Runs the illumination ramp through the whole slice at the typical corner, prints its codes and draws them against the light in doc/ramp_tt.png |
+| `make demo` | Runs the illumination ramp through the whole slice at the typical corner, prints its codes and draws them against the light in doc/ramp_tt.png (the ramp stops at tt for now, see Results) |
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/ |
 
 `make gmid` writes the gm/ID tables from which the devices are sized, and `make logic` and
