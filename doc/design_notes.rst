@@ -173,3 +173,14 @@ landed on the floating column-side plates, whose only capacitance to ground is t
 and lifted them to 3.72 V, above VDDA (ramp, tt, plate_max_v). The bus switches now open two
 inverter stages after the short, so its charge goes through CH onto the bus as common mode, after
 the SHA has sampled.
+
+Benches over their CPU budget
+-----------------------------
+
+The CI run of 2026-12-20 (``.ci/run`` on a clean clone, one ngspice thread a run, eight runs at a
+time) printed each run's elapsed time against the architecture's budget a corner. Over it were:
+the noise bench, 109 to 114 s against 60 s, because it runs seven .noise analyses and a check of
+the kit's noise; the ramp at ss_hot, 1199 s against 600 s, the only corner whose ramp ran to its
+end; and the startup bench at ff_cold, 364 s against 300 s. The fpn samples stopped early (50 and
+61 s), and the third ran past the bench's 30-minute limit without a time line. The other runs
+of the ramp stopped early, so their times say nothing of the budget.
