@@ -37,8 +37,12 @@ def main():
             print(f"{name:<48} {seconds:>9.1f} {'-':>7}  no budget ({kind} time)")
             continue
         budget = BUDGET_MIN[bench] * 60
+        text = log.read_text(errors="replace")
+        stopped = "simulation(s) aborted" in text or "Timestep too small" in text
         verdict = "over the budget" if seconds > budget else "within the budget"
-        over += seconds > budget
+        if stopped:
+            verdict = "stopped early, the time says nothing of the budget"
+        over += seconds > budget and not stopped
         print(f"{name:<48} {seconds:>9.1f} {budget:>7.0f}  {verdict} ({kind} time)")
     print(f"cpu: {len(logs)} runs, {over} over their budget")
     return 0
