@@ -4,10 +4,11 @@ illumination ramp through the whole slice
 .include ip/pga_cds.spice
 .include ip/sha.spice
 .include ip/readout_slice.spice
-.include benches/photodiode_linear.spice
+.include benches/photodiode.spice
 .include benches/adc_frontend.spice
 .include benches/sequencer_io.spice
 .include benches/ramp_light.inc
+.include benches/ramp_breaks.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies and bias current through their source impedance, ramped up in 1 us, VRST present
@@ -29,28 +30,36 @@ vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
 * sequencer: reset released at 3 us, gain code 3 (gain 2)
-* The first line after reset is idle (no select, no strobe) and runs sixteen columns, so that the
-* common-mode loops, which refresh only in P2, settle before the first read; every later row runs
-* the two real columns.
+* The first line after reset is idle (no select, no strobe) and runs four columns, so that the
+* common-mode loops, which refresh only in P2, settle before the first read. Three lines with no
+* column then reset rows 1 to 3, so that every read integrates from a reset in a dump, and five
+* lines read the four real columns of rows 0 to 3 and row 0 again.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
 rrstn rstn_s rstn 100
 vhi hi 0 pwl(0 0 1u {vddd})
 vlo lo 0 0
-vcol4 col4 0 pwl(0 0 1u {vddd} 6u {vddd} 6.01u 0)
-vcol1 col1 0 pwl(0 0 6u 0 6.01u {vddd})
-xseq vddd 0 rstn hi hi lo lo lo lo lo col4 lo lo col1 lo
+vcol2 col2 0 pwl(0 0 1u {vddd} 5.04u {vddd} 5.05u 0 24.98u 0 24.99u {vddd})
+xseq vddd 0 rstn hi hi lo lo lo lo lo lo lo col2 lo lo
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
 
-* photodiodes of the two real columns, one light each
-xpd0 pd0 light_r0c0 0 photodiode_linear
-xpd1 pd1 light_r1c0 0 photodiode_linear
-xpd2 pd2 light_r2c0 0 photodiode_linear
-xpd3 pd3 light_r3c0 0 photodiode_linear
-xpd4 pd4 light_r0c1 0 photodiode_linear
-xpd5 pd5 light_r1c1 0 photodiode_linear
-xpd6 pd6 light_r2c1 0 photodiode_linear
-xpd7 pd7 light_r3c1 0 photodiode_linear
+* photodiodes of the four real columns, one light each
+xpd0 pd0 light_r0c0 0 photodiode
+xpd1 pd1 light_r1c0 0 photodiode
+xpd2 pd2 light_r2c0 0 photodiode
+xpd3 pd3 light_r3c0 0 photodiode
+xpd4 pd4 light_r0c1 0 photodiode
+xpd5 pd5 light_r1c1 0 photodiode
+xpd6 pd6 light_r2c1 0 photodiode
+xpd7 pd7 light_r3c1 0 photodiode
+xpd8 pd8 light_r0c2 0 photodiode
+xpd9 pd9 light_r1c2 0 photodiode
+xpd10 pd10 light_r2c2 0 photodiode
+xpd11 pd11 light_r3c2 0 photodiode
+xpd12 pd12 light_r0c3 0 photodiode
+xpd13 pd13 light_r1c3 0 photodiode
+xpd14 pd14 light_r2c3 0 photodiode
+xpd15 pd15 light_r3c3 0 photodiode
 
 * slice with column 0
 xslice vdda 0 vddd vrst ibias reft refb pd3 pd2 pd1 pd0 outp outn
@@ -58,17 +67,21 @@ xslice vdda 0 vddd vrst ibias reft refb pd3 pd2 pd1 pd0 outp outn
 + rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
 + shs_hv shr_hv shb_hv cbias_hv p2_col col_clr_n busp busn vbn vbc vcm sel_1 readout_slice
 
-* column 1, the second real column on the pointer chain
+* columns 1 to 3 on the pointer chain, each its own instance for its own mismatch
 xcol1 pd7 pd6 pd5 pd4 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
 + shs_hv shr_hv shb_hv cbias_hv p2_col col_clk col_clr_n sel_1 sel_2 busp busn vbn vbc vrst vcm vddd vdda 0 column
+xcol2 pd11 pd10 pd9 pd8 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk col_clr_n sel_2 sel_3 busp busn vbn vbc vrst vcm vddd vdda 0 column
+xcol3 pd15 pd14 pd13 pd12 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk col_clr_n sel_3 sel_4 busp busn vbn vbc vrst vcm vddd vdda 0 column
 
-* the other 511 columns: one replica under column 0's light, never selected
-xpdr0 pdr0 light_r0c0 0 photodiode_linear copies=511
-xpdr1 pdr1 light_r1c0 0 photodiode_linear copies=511
-xpdr2 pdr2 light_r2c0 0 photodiode_linear copies=511
-xpdr3 pdr3 light_r3c0 0 photodiode_linear copies=511
+* the other 508 columns: one replica under column 0's light, never selected
+xpdr0 pdr0 light_r0c0 0 photodiode copies=508
+xpdr1 pdr1 light_r1c0 0 photodiode copies=508
+xpdr2 pdr2 light_r2c0 0 photodiode copies=508
+xpdr3 pdr3 light_r3c0 0 photodiode copies=508
 xrep pdr3 pdr2 pdr1 pdr0 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk col_clr_n 0 sel_r busp busn vbn vbc vrst vcm vddd vdda 0 column copies=511
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk col_clr_n 0 sel_r busp busn vbn vbc vrst vcm vddd vdda 0 column copies=508
 
 * ADC front end, tracking in P1 of the sequencer, shifted to 3.3 V at the bench
 etrk trk 0 p1 0 {vdd/vddd}
@@ -82,28 +95,39 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 .option reltol=1e-3 cshunt=1e-15
 
 .control
-* XSPICE drops trtol to 1 when a deck holds 'A' devices, which doubles the run, so the analog
-* default of 7 is set again to keep the run inside its budget
-set xtrtol=7
+* XSPICE drops trtol to 1 when a deck holds 'A' devices. A trtol of 30 halves the time points of
+* a pixel period against the analog default of 7; every sample is taken from settled phases.
+set xtrtol=30
 save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
-+ v(xslice.xcol0.col) v(xcol1.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
-+ i(vdda) i(vrst) v(vdda_s) v(vrst_s) v(vdda) v(rst_b3) v(xslice.xcol0.xsh.cs)
-tran 10n 89u uic
++ v(xslice.xcol0.col) v(xcol1.col) v(xcol2.col) v(xcol3.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
++ v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
++ i(vdda) i(vrst) v(vdda_s) v(vrst_s) v(vdda) v(rst_b0) v(xslice.xcol0.xsh.cs) v(outp) v(outn)
++ v(xslice.pgap) v(xslice.pgan)
+* The largest step is 50 ns, so the quiet dump takes few points; the breakpoint source ends a
+* step at every sequencer event and shortens it through every drive chain.
+tran 10n 65.91u 0 50n uic
 let pwr = -v(vdda_s)*i(vdda) - v(vrst_s)*i(vrst)
-let gd_follower = v(vdda) - v(pd7)
-let gd_reset = v(rst_b3) - v(pd7)
-meas tran gd_follower_v max gd_follower from=5u to=89u
-meas tran gd_reset_v max gd_reset from=5u to=89u
-meas tran pd_min_v min v(pd7) from=5u to=89u
+* overexposed pixel: row 0 of column 1
+let gd_follower = v(vdda) - v(pd4)
+let gd_reset = v(rst_b0) - v(pd4)
+meas tran gd_follower_v max gd_follower from=5u to=65.8u
+meas tran gd_reset_v max gd_reset from=5u to=65.8u
+meas tran pd_min_v min v(pd4) from=5u to=65.8u
 let plate = v(xslice.xcol0.xsh.cs)
-meas tran plate_max_v max plate from=5u to=89u
-meas tran vdda_min_v min v(vdda) from=5u to=89u
+meas tran plate_max_v max plate from=5u to=65.8u
+meas tran vdda_min_v min v(vdda) from=5u to=65.8u
+let pga_cm = 0.5*(v(xslice.pgap) + v(xslice.pgan))
+let out_cm = 0.5*(v(outp) + v(outn))
+meas tran pga_cm_first find pga_cm at=35.9u
+meas tran out_cm_first find out_cm at=35.9u
+meas tran pga_cm_last find pga_cm at=65.8u
 let headroom = vdda_min_v - plate_max_v
 echo "plate_headroom_v = $&headroom"
 wrdata power.txt pwr
 set wr_singlescale
 wrdata ramp_wave.txt v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p)-v(smp_n)
-+ v(xslice.xcol0.col) v(xcol1.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
-rusage totalcputime
++ v(xslice.xcol0.col) v(xcol1.col) v(xcol2.col) v(xcol3.col) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
++ v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
+rusage all
 .endc
 .end

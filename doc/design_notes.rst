@@ -162,8 +162,49 @@ during the supply ramp before any edge. The attempts so far, each a whole run at
 5. A start from the operating point instead of ``uic``, with rshunt and the cmc keepers of the
    block benches: the operating point of the whole slice did not converge.
 
-The cause is not found. The function, INL, power and FPN rows stay open in the pending list with
-the best figures above. The block benches keep the dantenna.
+These attempts did not find the cause. It is a Newton divergence of the kit's compiled PSP model,
+which has no voltage limiting: when one step spans a fast transition, the first iterates leave
+the model's valid range, the solution turns to NaN, and every shorter retry starts from the
+diverged iterate. The attempts that followed, each a development run of the ramp:
+
+6. A breakpoint source (tools/breakpoints.py): a PWL source into a 1 MOhm resistor, connected to
+   nothing else, with a corner every 0.5 ns from 0 to 10 ns after every sequencer edge that
+   reaches an analog line, through the later transitions (10 to 40 ns after P2, 10 to 45 ns
+   after SHS, SHR and SHB) and through the supply ramp. The edges come from the sequencer's own
+   Icarus run with the bench's inputs, plus the 20 ns d_cosim delay. The first 9 us took 248 s at
+   tt, 9,749 of its 12,034 time points in the supply ramp, and the 4.25 us idle line another
+   478 s, so this density was given up.
+7. Sparse corners (every 5 ns through the supply ramp, 0, 5 and 10 ns after an edge, 10 to 40 ns
+   in 5 ns steps), a corner at every Icarus event so that no sequencer output falls inside a step
+   already taken, and a largest step of 50 ns instead of 10 ns. The quiet dump then takes few
+   points, and a pixel period about 490 at a trtol of 7 and 260 at 30. ff_cold ran the whole
+   ramp. ss_hot and ss_cold stopped at 17.72 us, 4.3 ns after a falling COL_CLK, and tt at
+   25.50 us, 3.1 ns after a rising one, where the buffer's slow edge into the 512 pointer
+   flip-flops switches their clock inverters.
+8. A corner every 1 ns from 0 to 10 ns after an edge and every 2.5 ns through the later
+   transitions. ss_cold with a trtol of 7 then stopped in the supply ramp at 0.711 us, where the
+   pointer flip-flops settle their power-up state with VDDD at 0.77 V (the nodes moving at the
+   stop, read from a run that saved every node), and ss_cold in the first light schedule at
+   25.81 us, 0.8 ns after P1 fell. ff_cold in the present light schedule stopped at 64.72 us,
+   16.1 ns after P2 rose, where the delayed bus switches close, with the column-side plates
+   above VDDA (see the ramp at ff_cold below).
+9. A corner every 1 ns through the part of the supply ramp where the latches settle (150 to
+   900 ns), 5 ns elsewhere in it, with the corners of attempt 8.
+
+The ramp bench now carries the breakpoints of attempt 9, generated for its own inputs into
+benches/ramp_breaks.inc. The ramp ran to its end at tt, ss_hot and ss_cold with the corners of
+attempt 8 and the supply corners of attempt 7, and met the function row at all three. Runs
+that stop stay open in the pending list with the time and transition of the stop.
+
+Ramp reads that integrate from power-up
+---------------------------------------
+
+In the first light schedule the first read of rows 1 to 3 integrated from power-up. At power-up
+the reset PMOS turns off while VDDA is still rising, before the pixel reaches VRST, so the pixels
+started at 2.52 V instead of 2.79 V after a reset in a dump (ramp, ff_cold), and those reads came
+0.2 to 0.3 V above their planned swing. The ramp now runs three lines of no column after the idle
+line, which reset rows 1 to 3, so every read integrates from a reset in a dump. Such a line is a
+dump and one empty period, about 40% of the CPU time of a line of four columns.
 
 Plate short lifted the floating plates above VDDA
 -------------------------------------------------

@@ -105,3 +105,37 @@ architecture, and the bench or run that covers it. No requirement was eased.
        and block benches drive their phases from bench sources.
      - Each bench prints its CPU time in the CI log, compared with the budget of the
        architecture's bench table.
+
+The first cut was reviewed again, with its netlists, benches and the ramp's waveforms. The rows
+below are the findings that the slice benches of this release answer. The others of that review
+(the column-wide lines, the settle and loops benches, wire corners, the ramp's span and review
+figures as rows, full scale at the low supply, and the worst-case tests) are open in the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - The ramp and fpn benches stopped with "timestep too small" at tt (26.6 us), ss_cold
+       (10.7 us) and ff_cold (0.26 us), so the function, INL, power and FPN rows had no figure.
+       A step across a fast drive-chain transition makes the compiled PSP model diverge.
+     - No figure for five binding rows
+     - A breakpoint source made from the sequencer's own Icarus run (tools/breakpoints.py)
+       shortens the step through every drive chain, every Icarus event and the part of the supply
+       ramp where the latches settle (Design notes, "Slice benches stopping with timestep too
+       small").
+     - The ramp and fpn benches at every corner in CI.
+   * - 17
+     - The ramp's samples spanned 0.19 to 0.49 V of column swing at ss_hot, because reads that
+       integrated from power-up started from a pixel below VRST, and the overexposed pixel was
+       the last read of its row.
+     - INL and function judged on part of the range
+     - Every read integrates from a reset in a dump, one read is at zero light, 19 in-range reads
+       reach 0.46 V, and in-range pixels follow the overexposed one in its row.
+     - The ramp's samples in ramp.csv and the function rows.

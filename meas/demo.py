@@ -15,19 +15,28 @@ import ramp_light  # noqa: E402
 
 
 def exposures(samples):
-    """Light times integration time of each read, in nJ/cm^2, from the bench's light schedule.
+    """Net exposure of each read, in nJ/cm^2, from the bench's light schedule.
 
-    A read's frame is the last one whose row started before its STROBE.
+    A read belongs to the last line that started before its STROBE. The
+    reference sample after the reset already sees the light of the pixel's
+    next read, which the CDS difference takes off.
     """
     current = ramp_light.schedule()
     values = []
     for row, column, time in zip(samples["row"].astype(int), samples["col"].astype(int), samples["time"]):
-        frames = [f for f in range(ramp_light.FRAMES) if ramp_light.row_start(f, row) < time]
-        if not frames:
-            raise MeasError(f"a read of row {row} at {time:g} s comes before its first row")
-        frame = frames[-1]
-        light = current[(frame, row, column)] / ramp_light.RESPONSIVITY
-        values.append(light * ramp_light.integration(frame, row) * 1e9)
+        lines = [index for index in range(ramp_light.FIRST_READ, len(ramp_light.LINES)) if ramp_light.row_start(index) < time]
+        if not lines:
+            raise MeasError(f"a read of row {row} at {time:g} s comes before the first read line")
+        index = lines[-1]
+        if ramp_light.row_of(index) != row:
+            raise MeasError(f"a read at {time:g} s gives row {row}, the schedule has row {ramp_light.row_of(index)} there")
+        light = current[(index, column)] / ramp_light.RESPONSIVITY
+        exposure = light * ramp_light.integration(index)
+        later = [k for k in range(index + 1, len(ramp_light.LINES)) if ramp_light.row_of(k) == row]
+        if later:
+            reference_time = ramp_light.REFERENCE_END - ramp_light.RESET_END
+            exposure -= current[(later[0], column)] / ramp_light.RESPONSIVITY * reference_time
+        values.append(exposure * 1e9)
     return np.array(values)
 
 
@@ -38,6 +47,7 @@ def main(argv=None):
     parser.add_argument("--reft", type=float, default=1.8)
     parser.add_argument("--refb", type=float, default=0.8)
     parser.add_argument("--gain", type=float, default=2.0)
+    parser.add_argument("--swing-max", type=float, default=0.55, help="largest column swing plotted (V)")
     args = parser.parse_args(argv)
 
     samples = read_columns(Path(args.run) / "ramp.csv", SAMPLE_COLUMNS + ["time"])
@@ -55,13 +65,16 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    order = np.argsort(exposure)
+    # Plot the in-range reads; the overexposed read is only listed above
+    shown = swing <= args.swing_max
+    order = np.argsort(exposure[shown])
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    axis.plot(exposure[order], codes[order], "o-", label="ADC code, transistors")
-    axis.plot(exposure[order], np.clip(expected[order], 0, 4095), "x", label="expected from the column swing")
+    axis.plot(exposure[shown][order], codes[shown][order], "o-", label="ADC code, transistors")
+    axis.plot(exposure[shown][order], np.clip(expected[shown][order], 0, 4095), "x",
+              label="expected from the column swing")
     axis.set_xlabel("exposure (nJ/cm$^2$)")
     axis.set_ylabel("12-bit code")
-    axis.set_title("Illumination ramp at gain 2, tt")
+    axis.set_title(f"Illumination ramp at gain 2, tt ({int(np.sum(~shown))} overexposed read not shown)")
     axis.grid(True, alpha=0.3)
     axis.legend()
     figure.tight_layout()

@@ -2,76 +2,106 @@
 """Light schedule of the ramp bench.
 
 Writes benches/ramp_light.inc: one PWL source a pixel, so that the
-illumination steps of the ramp spread the column swing evenly over its
-range. Run it again after a change of the sequencer's row timing.
+illumination steps of the ramp spread the column swing evenly from dark to
+the top of the range. Run it again after a change of the sequencer's row
+timing or of the bench's columns.
 """
 
 import sys
 
 TICK = 12.5e-9
-COLUMNS = 2
-WARMUP_COLUMNS = 16               # the first row after power-up runs a full line, so the CMFB settles
-ROW_TICKS = 485 + (COLUMNS + 1) * 20
-ROW = ROW_TICKS * TICK
-WARMUP = (WARMUP_COLUMNS - COLUMNS) * 20 * TICK
-START = 3.04e-6                   # first row, after the bench reset at 3 us and its synchroniser
+COLUMNS = 4                       # real columns of the bench
+ROWS = 4
+# Lines after reset as (pixel row, COLUMNS): the idle line settles the common-mode loops, the
+# three lines of no column reset rows 1 to 3, so that every read integrates from a reset in a dump
+# and not from power-up, and five lines read rows 0 to 3 and row 0 again
+LINES = [(0, 4), (1, 0), (2, 0), (3, 0), (0, 4), (1, 4), (2, 4), (3, 4), (0, 4)]
+FIRST_READ = 4
+START = 3.04e-6                   # first line, after the bench reset at 3 us and its synchroniser
 SIGNAL_END = 202 * TICK           # SHS falls
 RESET_END = 283 * TICK            # RST falls
 REFERENCE_END = 484 * TICK        # SHR falls
 CHANGE = 245 * TICK               # light changes inside RST, where the reset overrides it
-FRAMES = 3
-ROWS = 4
 PIXEL_CAP = 5.2e-12               # photodiode and follower gate at 2.5 V reverse
 FOLLOWER_GAIN = 0.85
 RESPONSIVITY = 8100e-12 * 1.54e3  # A per W/cm^2, photodiode modelling reference, Table 1
-OVEREXPOSED = (2, 3, 1)           # frame, row, column under the direct beam
+OVEREXPOSED = (4, 1)              # read line and column under the direct beam
 OVEREXPOSED_CURRENT = 5e-6
+DARK = (5, 0)                     # read at zero light
+TOP_SWING = 0.46                  # column swing of the brightest in-range read, V
 
 
-def row_start(frame, row):
-    index = frame * ROWS + row
-    return START + index * ROW + (WARMUP if index > 0 else 0.0)
+def row_of(index):
+    return LINES[index][0]
 
 
-def integration(frame, row):
-    """Signal integration time of a pixel read in this frame and row."""
-    if frame == 0:
-        return row_start(0, row) + SIGNAL_END
-    return row_start(frame, row) + SIGNAL_END - (row_start(frame - 1, row) + RESET_END)
+def line_ticks(index):
+    return 485 + (LINES[index][1] + 1) * 20
+
+
+def row_start(index):
+    return START + sum(line_ticks(k) for k in range(index)) * TICK
+
+
+def stop_time():
+    """End of the bench: the line after the last one starts."""
+    return row_start(len(LINES)) + 50e-9
+
+
+def columns_schedule():
+    """COLUMNS changes as (time s, value): each taken in the line before the one it sets."""
+    changes = [(0.0, LINES[0][1])]
+    for index in range(1, len(LINES)):
+        if LINES[index][1] != LINES[index - 1][1]:
+            changes.append((row_start(index - 1) + 2e-6, LINES[index][1]))
+    return changes
+
+
+def reads():
+    """(line, column) of every read, in time order."""
+    return [(index, column) for index in range(FIRST_READ, len(LINES)) for column in range(LINES[index][1])]
+
+
+def previous_reset(index):
+    """End of the last reset of this line's row before the line."""
+    earlier = [k for k in range(index) if row_of(k) == row_of(index)]
+    if not earlier:
+        raise ValueError(f"line {index} reads row {row_of(index)} before any reset of it")
+    return row_start(earlier[-1]) + RESET_END
+
+
+def integration(index):
+    """Signal integration time of a pixel read in this line."""
+    return row_start(index) + SIGNAL_END - previous_reset(index)
 
 
 def targets():
-    """Column swing wanted at each read, in V."""
-    steps = [(f, r, c) for f in range(FRAMES) for r in range(ROWS) for c in range(COLUMNS)]
-    in_range = [key for key in steps if key != OVEREXPOSED]
-    swing = {}
-    for k, key in enumerate(in_range):
-        swing[key] = 0.02 + 0.45 * k / (len(in_range) - 1)
-    return swing
+    """Column swing wanted at each in-range read, in V, dark first."""
+    order = [key for key in reads() if key not in (OVEREXPOSED, DARK)]
+    order = [DARK] + order
+    return {key: TOP_SWING * k / (len(order) - 1) for k, key in enumerate(order)}
 
 
 def schedule():
-    """Photocurrent of each pixel in each frame, solved from the last frame back.
+    """Photocurrent of each pixel at each read, solved from the last read back.
 
-    The reference sample sees the light of the next frame for REFERENCE_END -
-    RESET_END, so the column swing is G/C * (I_f * T_f - I_next * t_ref).
+    The reference sample sees the light of the pixel's next read for
+    REFERENCE_END - RESET_END, so the column swing is
+    G/C * (I_read * T_read - I_next * t_ref).
     """
     swing = targets()
     reference_time = REFERENCE_END - RESET_END
     current = {}
-    for row in range(ROWS):
-        for column in range(COLUMNS):
+    for column in range(COLUMNS):
+        for row in range(ROWS):
             following = 0.0
-            for frame in reversed(range(FRAMES)):
-                key = (frame, row, column)
+            for index in reversed([k for k in range(FIRST_READ, len(LINES)) if row_of(k) == row]):
+                key = (index, column)
                 if key == OVEREXPOSED:
                     value = OVEREXPOSED_CURRENT
-                    following = 0.0
-                    current[key] = value
-                    continue
                 else:
                     charge = swing[key] * PIXEL_CAP / FOLLOWER_GAIN + following * reference_time
-                    value = charge / integration(frame, row)
+                    value = charge / integration(index)
                 current[key] = value
                 following = value
     return current
@@ -79,30 +109,28 @@ def schedule():
 
 def main():
     current = schedule()
+    schedule_text = ", ".join(f"{value} from {time * 1e6:.3f} us" for time, value in columns_schedule())
     lines = ["* generated by tools/ramp_light.py, do not edit",
-             f"* {FRAMES} frames of {ROWS} rows, {COLUMNS} columns, row period {ROW * 1e6:.4f} us,",
-             f"* the first row {WARMUP * 1e6:.4f} us longer ({WARMUP_COLUMNS} columns)"]
+             f"* lines (row, COLUMNS) {LINES}, reads from line {FIRST_READ},",
+             f"* COLUMNS {schedule_text}, end at {stop_time() * 1e6:.4f} us"]
     for row in range(ROWS):
         for column in range(COLUMNS):
             points = []
-            for frame in range(FRAMES):
-                level = current[(frame, row, column)] / RESPONSIVITY
-                begin = 0.0 if frame == 0 else row_start(frame - 1, row) + CHANGE + 1e-9
-                if (frame, row, column) == OVEREXPOSED:
-                    # Hold the previous light through the reference sample, so that only the signal sees the beam
-                    begin = row_start(frame - 1, row) + REFERENCE_END + 0.1e-6
-                    points.append(f"{(begin - 1e-9) * 1e6:.4f}u {current[(frame - 1, row, column)] / RESPONSIVITY:.6e}")
+            begin = 0.0
+            for index in [k for k in range(FIRST_READ, len(LINES)) if row_of(k) == row]:
+                level = current[(index, column)] / RESPONSIVITY
                 points.append(f"{begin * 1e6:.4f}u {level:.6e}")
-                end = row_start(frame, row) + CHANGE
+                end = row_start(index) + CHANGE
                 points.append(f"{end * 1e6:.4f}u {level:.6e}")
-            points.append(f"{(row_start(FRAMES - 1, row) + CHANGE + 1e-9) * 1e6:.4f}u 0")
+                begin = end + 1e-9
+            points.append(f"{begin * 1e6:.4f}u 0")
             name = f"light_r{row}c{column}"
             lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
     text = "\n".join(lines) + "\n"
     path = sys.argv[1] if len(sys.argv) > 1 else "benches/ramp_light.inc"
     with open(path, "w") as stream:
         stream.write(text)
-    print(f"wrote {path}: {len(current)} reads, overexposed read at frame, row, column {OVEREXPOSED}")
+    print(f"wrote {path}: {len(current)} reads, overexposed read {OVEREXPOSED}, dark read {DARK}")
 
 
 if __name__ == "__main__":
