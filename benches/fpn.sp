@@ -4,10 +4,11 @@ dark column offsets over 16 columns
 .include ip/pga_cds.spice
 .include ip/sha.spice
 .include ip/readout_slice.spice
-.include benches/photodiode_linear.spice
+.include benches/photodiode.spice
 .include benches/adc_frontend.spice
 .include benches/sequencer_io.spice
 .include benches/fpn_columns.inc
+.include benches/fpn_breaks.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies and bias current through their source impedance, ramped up in 1 us, VRST present
@@ -28,18 +29,25 @@ ibias ibias_s ibias pwl(0 0 1u {ibias})
 vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
-* sequencer: reset released at 3 us, gain code 3 (gain 2), sixteen columns
-* Row 0 is the idle first line after reset, row 1 is read dark and row 2 lit.
+* sequencer: reset released at 3 us, gain code 3 (gain 2)
+* Row 0 is the idle first line after reset and runs eight columns, so that the common-mode loops
+* settle before the first read. Row 1 is read dark over all sixteen columns, and row 2 is lit and
+* runs two columns, which is enough for the gain. The sequencer takes COLUMNS at the start of each
+* row, so the count changes in the middle of the row before. benches/fpn_breaks.inc follows these
+* inputs and the stop time, so regenerate it with tools/breakpoints.py after a change.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
 rrstn rstn_s rstn 100
 vhi hi 0 pwl(0 0 1u {vddd})
 vlo lo 0 0
-xseq vddd 0 rstn hi hi lo lo lo lo lo hi lo lo lo lo
+vcol4 col4 0 pwl(0 0 6u 0 6.01u {vddd} 16u {vddd} 16.01u 0)
+vcol3 col3 0 pwl(0 0 1u {vddd} 6u {vddd} 6.01u 0)
+vcol1 col1 0 pwl(0 0 16u 0 16.01u {vddd})
+xseq vddd 0 rstn hi hi lo lo lo lo lo col4 col3 lo col1 lo
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
 
-* light on row 2 only, for the gain from the pixel node to the output: about 0.25 V at the column
-vlight light_gain 0 3.9e-3
+* light on row 2 only, for the gain from the pixel node to the output: about 0.2 V at the column
+vlight light_gain 0 4.2e-3
 
 * slice with column 0, then columns 1 to 15 and the replica
 xslice vdda 0 vddd vrst ibias reft refb pd0_3 pd0_2 pd0_1 pd0_0 outp outn
@@ -59,15 +67,17 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 .option reltol=1e-3 cshunt=1e-15
 
 .control
-* XSPICE drops trtol to 1 when a deck holds 'A' devices, which doubles the run, so the analog
-* default of 7 is set again to keep the run inside its budget
-set xtrtol=7
+* XSPICE drops trtol to 1 when a deck holds 'A' devices. A trtol of 30 halves the time points of
+* a pixel period against the analog default of 7; every sample is taken from settled phases.
+set xtrtol=30
 save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
 + v(pd0_1) v(pd0_2) v(pd1_1) v(pd1_2) v(pd2_1) v(pd2_2) v(pd3_1) v(pd3_2) v(pd4_1) v(pd4_2) v(pd5_1) v(pd5_2) v(pd6_1) v(pd6_2) v(pd7_1) v(pd7_2) v(pd8_1) v(pd8_2) v(pd9_1) v(pd9_2) v(pd10_1) v(pd10_2) v(pd11_1) v(pd11_2) v(pd12_1) v(pd12_2) v(pd13_1) v(pd13_2) v(pd14_1) v(pd14_2) v(pd15_1) v(pd15_2)
-tran 10n 34.2u uic
+* The largest step is 50 ns, so the quiet dump takes few points; the breakpoint source ends a
+* step at every sequencer event and shortens it through every drive chain.
+tran 10n 28.4u 0 50n uic
 set wr_singlescale
 wrdata fpn_wave.txt v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr)
 + v(smp_p)-v(smp_n) v(pd0_1) v(pd0_2) v(pd1_1) v(pd1_2) v(pd2_1) v(pd2_2) v(pd3_1) v(pd3_2) v(pd4_1) v(pd4_2) v(pd5_1) v(pd5_2) v(pd6_1) v(pd6_2) v(pd7_1) v(pd7_2) v(pd8_1) v(pd8_2) v(pd9_1) v(pd9_2) v(pd10_1) v(pd10_2) v(pd11_1) v(pd11_2) v(pd12_1) v(pd12_2) v(pd13_1) v(pd13_2) v(pd14_1) v(pd14_2) v(pd15_1) v(pd15_2)
-rusage totalcputime
+rusage all
 .endc
 .end

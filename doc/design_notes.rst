@@ -189,12 +189,28 @@ diverged iterate. The attempts that followed, each a development run of the ramp
    16.1 ns after P2 rose, where the delayed bus switches close, with the column-side plates
    above VDDA (see the ramp at ff_cold below).
 9. A corner every 1 ns through the part of the supply ramp where the latches settle (150 to
-   900 ns), 5 ns elsewhere in it, with the corners of attempt 8.
+   900 ns), 5 ns elsewhere in it, with the corners of attempt 8. tt, ss_hot and ss_cold ran the
+   whole ramp (1,397 to 1,410 s each, eight runs at a time on the machine). ff_cold stopped at
+   64.72 us, 16.1 ns after P2 rose, where the delayed bus switches close, and its reads from the
+   row 3 line on held the output at -1.006 V, so no charge had reached the PGA.
+10. Corners from 0 to 8 ns after an edge and none after COL_CLK beyond that: ss_hot, ss_cold and
+    ff_cold ran the whole ramp (ff_cold 15.2 LSB, 0.28% INL), and tt stopped at 35.72 us, 18.1 ns
+    after P2 rose.
+11. Attempt 10 with a corner every 1 ns from 10 to 25 ns after P2: tt stopped at 57.84 us and
+    ff_cold at 35.79 us, 89 ns after P2 rose, far from any corner.
 
-The ramp bench now carries the breakpoints of attempt 9, generated for its own inputs into
-benches/ramp_breaks.inc. The ramp ran to its end at tt, ss_hot and ss_cold with the corners of
-attempt 8 and the supply corners of attempt 7, and met the function row at all three. Runs
-that stop stay open in the pending list with the time and transition of the stop.
+A stop is a rare event at one transition among some 30,000 time points, and which transition
+fails moves with every change of the corners, the light or the tolerances. A run is repeatable:
+the same deck stopped at the same time in every run (ff_cold at 64.7171 us under attempts 8 and
+9). The ramp bench carries the corners of attempt 9, generated for its own inputs into
+benches/ramp_breaks.inc, which ran tt, ss_hot and ss_cold to the end. ff_cold stays open in the
+pending list with the time and transition of its stop. Attempt 10 showed that ff_cold itself
+reads correctly when the run goes through.
+
+A trtol of 30 in place of the analog default of 7 halves the time points of a pixel period. The
+ramp at tt gave 12.66 LSB, 0.352% INL and 14.02 mW with 30, and 11.66 LSB, 0.346% and 14.03 mW
+with 7 (1,870 s), and no sampled output moved by more than 0.42 mV, below one LSB. Looser
+vntol and abstol (1e-5 V and 1e-10 A) stopped the ramp at tt at 35.40 us.
 
 Ramp reads that integrate from power-up
 ---------------------------------------

@@ -62,22 +62,49 @@ def reads_from_waves(time, vectors, columns, logic_high, settle=5e-9):
     return reads
 
 
-def fpn_figures(reads, columns):
-    """Return (sigma at the pixel node V, mean dark output V, gain) from the dark and the lit row."""
-    missing = [(row, column) for row in (DARK_ROW, LIT_ROW) for column in range(columns) if (row, column) not in reads]
+def fpn_figures(reads, columns, lit_columns):
+    """Return (sigma at the pixel node V, mean dark output V, gain, lit pixel swing V).
+
+    The sigma and the mean come from the dark row over every column. The
+    lit row runs only its first lit_columns columns, and the gain is the
+    mean over them of each column's output step against its pixel step.
+    """
+    if not 1 <= lit_columns <= columns:
+        raise MeasError(f"{lit_columns} lit column(s) for {columns} columns")
+    extra = sorted(column for row, column in reads if row == LIT_ROW and column >= lit_columns)
+    if extra:
+        raise MeasError(f"read of lit column {extra[0]}, the lit row runs {lit_columns} column(s)")
+    wanted = [(DARK_ROW, column) for column in range(columns)] + [(LIT_ROW, column) for column in range(lit_columns)]
+    missing = [key for key in wanted if key not in reads]
     if missing:
         raise MeasError(f"no read of row, column {missing[0]} (and {len(missing) - 1} more)")
+
     dark = np.array([reads[(DARK_ROW, column)][0] for column in range(columns)])
-    lit = np.array([reads[(LIT_ROW, column)][0] for column in range(columns)])
-    dark_swing = np.array([reads[(DARK_ROW, column)][1] for column in range(columns)])
-    lit_swing = np.array([reads[(LIT_ROW, column)][1] for column in range(columns)])
-    step = float(np.mean(lit_swing - dark_swing))
-    if not step > 0.05:
-        raise MeasError(f"the lit row moved the pixel nodes by {step * 1e3:.3g} mV, too little for a gain")
-    gain = float(np.mean(lit - dark)) / step
+
+    # Gain of each lit column, from its own dark read
+    gains, steps = [], []
+    for column in range(lit_columns):
+        dark_level, dark_swing = reads[(DARK_ROW, column)]
+        lit_level, lit_swing = reads[(LIT_ROW, column)]
+        step = lit_swing - dark_swing
+        if not step > 0.05:
+            raise MeasError(f"the lit row moved the pixel node of column {column} by {step * 1e3:.3g} mV, too little for a gain")
+        gains.append((lit_level - dark_level) / step)
+        steps.append(step)
+    gain = float(np.mean(gains))
     if not gain > 0:
         raise MeasError(f"gain from the pixel node to the output is {gain:g}")
-    return float(np.std(dark, ddof=1)) / gain, float(np.mean(dark)), gain
+    return float(np.std(dark, ddof=1)) / gain, float(np.mean(dark)), gain, float(np.mean(steps))
+
+
+def pixel_referred_sigma(reads, columns, gain):
+    """Sigma over the dark row of each read referred to the pixel node, less its own pixel swing.
+
+    This takes out the spread of the pixel nodes themselves, which the
+    plain sigma counts as column offset.
+    """
+    offsets = [reads[(DARK_ROW, column)][0] / gain - reads[(DARK_ROW, column)][1] for column in range(columns)]
+    return float(np.std(offsets, ddof=1))
 
 
 def main(argv=None):
@@ -86,15 +113,22 @@ def main(argv=None):
         description="Column offset sigma at the pixel node, from the dark row 1 and the lit row 2 of the fpn deck.",
     )
     parser.add_argument("--waves", default="fpn_wave.txt", help="waveform file in the run folder")
-    parser.add_argument("--columns", type=int, default=16, help="real columns (default 16)")
+    parser.add_argument("--columns", type=int, default=16, help="real columns, all read in the dark row (default 16)")
+    parser.add_argument("--lit-columns", type=int, default=2, help="columns read in the lit row (default 2)")
     parser.add_argument("--vddd", type=float, help="logic high of the waveforms, default: SIGNOFF_VDDD")
     args = parser.parse_args(argv)
 
     vddd = args.vddd if args.vddd is not None else environment_number("SIGNOFF_VDDD")
     time, vectors = read_wave(locate(args.waves))
+    print(f"meas.fpn: {len(time)} points to {time[-1] * 1e6:.4g} us in {args.waves}")
     reads = reads_from_waves(time, vectors, args.columns, vddd)
-    sigma, mean, gain = fpn_figures(reads, args.columns)
-    print(f"{len(reads)} reads; gain from the pixel node to the output {gain:.4g}")
+    dark = sum(1 for row, _ in reads if row == DARK_ROW)
+    print(f"meas.fpn: {dark} dark and {len(reads) - dark} lit reads")
+    sigma, mean, gain, swing = fpn_figures(reads, args.columns, args.lit_columns)
+    print(f"meas.fpn: the lit row moved the pixel nodes by {swing * 1e3:.4g} mV, gain from the pixel node to the output {gain:.4g}")
+    swings = [reads[(DARK_ROW, column)][1] for column in range(args.columns)]
+    print(f"meas.fpn: the dark row's pixel nodes moved {min(swings) * 1e3:.4g} to {max(swings) * 1e3:.4g} mV, "
+          f"sigma less each pixel's own swing {pixel_referred_sigma(reads, args.columns, gain) * 1e3:.4g} mV")
     emit("fpn_gain", gain)
     emit("dark_mean_mv", mean * 1e3)
     emit("column_sigma_mv", sigma * 1e3)

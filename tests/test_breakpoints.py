@@ -27,10 +27,10 @@ def test_garbled_schedule_fails(text):
 
 def test_corners_follow_analog_lines_only():
     args = argparse.Namespace(supply_ns=10.0, supply_step=5.0, latch_window=(0.0, 0.0), latch_step=1.0,
-                              reset_ns=100, driver_step=1.0, late_step=2.5, stop_ns=5000.0)
+                              reset_ns=100, driver_step=1.0, stop_ns=5000.0)
     times = breakpoints.corners([(1000.0, "p2"), (3000.0, "strobe")], args)
-    assert {1000.0, 1001.0, 1010.0, 1012.5, 1040.0} <= set(times)
-    assert 1041.0 not in times and 1045.0 not in times
+    assert {1000.0, 1001.0, 1010.0, 1012.5, 1027.5, 1040.0} <= set(times)
+    assert 1011.0 not in times and 1041.0 not in times
     # the Icarus event of either edge ends a step, but the strobe has no drive chain
     assert {980.0, 2980.0} <= set(times)
     assert not [time for time in times if 3000.0 <= time <= 3100.0]

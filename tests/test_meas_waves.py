@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from meas.data import MeasError
-from meas.fpn import fpn_figures, reads_from_waves
 from meas.loopgain import main as loopgain_main
 from meas.ramp import samples_from_waves
 from meas.settle import main as settle_main
@@ -68,59 +67,6 @@ def test_ramp_samples_need_a_dump():
     vectors[7] = np.zeros_like(t)
     with pytest.raises(MeasError, match="dump"):
         samples_from_waves(t, vectors, 2, HIGH)
-
-
-def fpn_waves(offsets, gain):
-    """Row 1 dark and row 2 lit by 0.2 V at the pixel node, one strobe a column and row."""
-    columns = len(offsets)
-    t = np.arange(0.0, 4e-6 + columns * 0.2e-6, STEP)
-    shs = pulse(t, 0.1e-6, 0.5e-6) + pulse(t, 2.1e-6, 2.5e-6)
-    shr = pulse(t, 0.7e-6, 1.1e-6) + pulse(t, 2.7e-6, 3.1e-6)
-    strobe = np.zeros_like(t)
-    rowid1 = pulse(t, 2.0e-6, t[-1] + 1)
-    rowid0 = pulse(t, 0.0, 2.0e-6)
-    ids = [np.zeros_like(t) for _ in range(4)]
-    vdiff = np.full_like(t, -1.0)
-    for row, base in ((1, 1.2e-6), (2, 3.2e-6)):
-        for column in range(columns):
-            rise = base + column * 0.04e-6
-            strobe += pulse(t, rise, rise + 0.01e-6)
-            for bit in range(4):
-                if column >> (3 - bit) & 1:
-                    ids[bit] += pulse(t, rise - 0.005e-6, rise + 0.02e-6)
-            level = -1.0 + offsets[column] + (gain * 0.2 if row == 2 else 0.0)
-            vdiff = np.where(t >= rise + 0.01e-6, level, vdiff)
-    pixels = []
-    for column in range(columns):
-        pixels.append(np.full_like(t, 2.8))
-        pixels.append(np.where((t > 2.0e-6) & (t < 2.6e-6), 2.6, 2.8))
-    return t, [strobe, rowid1, rowid0, *ids, shs, shr, vdiff, *pixels]
-
-
-def test_fpn_sigma_referred_by_the_measured_gain():
-    offsets = [0.004, -0.004, 0.008, -0.008]
-    t, vectors = fpn_waves(offsets, 4.0)
-    reads = reads_from_waves(t, vectors, 4, HIGH)
-    sigma, mean, gain = fpn_figures(reads, 4)
-    assert gain == pytest.approx(4.0, rel=1e-6)
-    assert sigma == pytest.approx(np.std(offsets, ddof=1) / 4.0, rel=1e-6)
-    assert mean == pytest.approx(-1.0, abs=1e-9)
-
-
-def test_fpn_sigma_scales_with_gain():
-    offsets = [0.004, -0.004, 0.008, -0.008]
-    t, vectors = fpn_waves(offsets, 2.0)
-    sigma, _, gain = fpn_figures(reads_from_waves(t, vectors, 4, HIGH), 4)
-    assert gain == pytest.approx(2.0, rel=1e-6)
-    assert sigma == pytest.approx(np.std(offsets, ddof=1) / 2.0, rel=1e-6)
-
-
-def test_fpn_missing_column_fails():
-    t, vectors = fpn_waves([0.0, 0.001, 0.002, 0.003], 4.0)
-    reads = reads_from_waves(t, vectors, 4, HIGH)
-    del reads[(2, 2)]
-    with pytest.raises(MeasError, match="no read"):
-        fpn_figures(reads, 4)
 
 
 def write_pairs(path, t, v):

@@ -31,16 +31,17 @@ DIGITAL_ONLY = {"strobe", "rowid1", "rowid0"} | {f"colid{bit}" for bit in range(
 # Corners after an edge, in ns: the kit buffer, level shifter and output stages up to DRIVER_END
 DRIVER_END = 10.0
 
-# Later transitions, window in ns after the edge: the column's delayed bus switches close and
-# open about 16 ns after the P2 line, the pointer stage follows COL_CLK, and the slow first
-# stage of the sample lines moves SHS, SHR and SHB about 30 ns after their edge
+# Later transitions as (start, stop, step) in ns after the edge: the column's delayed bus
+# switches close and open about 16 ns after the P2 line, the pointer stage follows COL_CLK and
+# COL_CLR, and the slow first stage of the sample lines moves SHS, SHR and SHB about 30 ns after
+# their edge
 LATE = {
-    "p2": (10.0, 40.0),
-    "col_clk": (10.0, 25.0),
-    "col_clr": (10.0, 25.0),
-    "shs": (10.0, 45.0),
-    "shr": (10.0, 45.0),
-    "shb": (10.0, 45.0),
+    "p2": [(10.0, 40.0, 2.5)],
+    "col_clk": [(10.0, 25.0, 2.5)],
+    "col_clr": [(10.0, 25.0, 2.5)],
+    "shs": [(10.0, 45.0, 2.5)],
+    "shr": [(10.0, 45.0, 2.5)],
+    "shb": [(10.0, 45.0, 2.5)],
 }
 
 
@@ -125,8 +126,8 @@ def corners(edges, args):
         if pin in DIGITAL_ONLY:
             continue
         offsets = comb(0.0, DRIVER_END, args.driver_step)
-        if pin in LATE:
-            offsets += comb(*LATE[pin], args.late_step)
+        for start, stop, step in LATE.get(pin, []):
+            offsets += comb(start, stop, step)
         times.update(time + offset for offset in offsets)
 
     return sorted(round(time, 3) for time in times if 0.0 < time < args.stop_ns)
@@ -162,7 +163,6 @@ def main(argv=None):
                         help="part of the supply ramp where the latches settle, START:STOP in ns")
     parser.add_argument("--latch-step", type=float, default=1.0, help="corner spacing through the latch window, ns")
     parser.add_argument("--driver-step", type=float, default=1.0, help="corner spacing through a driver chain, ns")
-    parser.add_argument("--late-step", type=float, default=2.5, help="corner spacing through the later transitions, ns")
     args = parser.parse_args(argv)
 
     edges = sequencer_edges(args, ROOT / "build" / "breakpoints")

@@ -21,14 +21,14 @@ def main():
         # Row 2 under one light for the gain, the others dark
         for row in range(4):
             light = "light_gain" if row == 2 else "0"
-            lines.append(f"xpd{column}_{row} pd{column}_{row} {light} 0 photodiode_linear")
+            lines.append(f"xpd{column}_{row} pd{column}_{row} {light} 0 photodiode")
     for column in range(1, COLUMNS):
         pixels = " ".join(f"pd{column}_{row}" for row in (3, 2, 1, 0))
         lines.append(f"xcol{column} {pixels} {LINES} sel_{column} sel_{column + 1} {TAIL} column")
     copies = SENSOR_COLUMNS - COLUMNS
     for row in range(4):
         light = "light_gain" if row == 2 else "0"
-        lines.append(f"xpdr{row} pdr{row} {light} 0 photodiode_linear copies={copies}")
+        lines.append(f"xpdr{row} pdr{row} {light} 0 photodiode copies={copies}")
     lines.append(f"xrep pdr3 pdr2 pdr1 pdr0 {LINES} 0 sel_r {TAIL} column copies={copies}")
     path = sys.argv[1] if len(sys.argv) > 1 else "benches/fpn_columns.inc"
     with open(path, "w") as stream:

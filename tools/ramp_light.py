@@ -28,7 +28,7 @@ RESPONSIVITY = 8100e-12 * 1.54e3  # A per W/cm^2, photodiode modelling reference
 OVEREXPOSED = (4, 1)              # read line and column under the direct beam
 OVEREXPOSED_CURRENT = 5e-6
 DARK = (5, 0)                     # read at zero light
-TOP_SWING = 0.46                  # column swing of the brightest in-range read, V
+TOP_SWING = 0.48                  # column swing of the brightest in-range read, V
 
 
 def row_of(index):
