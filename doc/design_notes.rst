@@ -237,7 +237,12 @@ Benches over their CPU budget
 The CI run of 2026-12-20 (``.ci/run`` on a clean clone, one ngspice thread a run, eight runs at a
 time) printed each run's elapsed time against the architecture's budget a corner. Over it were:
 the noise bench, 109 to 114 s against 60 s, because it runs seven .noise analyses and a check of
-the kit's noise; the ramp at ss_hot, 1199 s against 600 s, the only corner whose ramp ran to its
-end; and the startup bench at ff_cold, 364 s against 300 s. The fpn samples stopped early (50 and
-61 s), and the third ran past the bench's 30-minute limit without a time line. The other runs
-of the ramp stopped early, so their times say nothing of the budget.
+the kit's noise, and the startup bench at ff_cold, 364 s against 300 s.
+
+The ramp and fpn benches are far over theirs. The ramp, which now runs to its end, took 1,397 to
+1,410 s a corner against 600 s (development runs, eight at a time on the machine), and the fpn
+samples 1,150 to 1,620 s against 300 s. A time point of the ramp costs about 44 ms, 3.3 Newton
+iterations over some 690 PSP devices, and the breakpoints that keep the run going double the
+time points of a pixel period (about 600 against 330 with corners 5 ns apart). The lines of the
+ramp are already cut to what its figures need: one idle line, three reset lines of no column,
+and five read lines of four columns.

@@ -137,5 +137,6 @@ list.
        the last read of its row.
      - INL and function judged on part of the range
      - Every read integrates from a reset in a dump, one read is at zero light, 19 in-range reads
-       reach 0.46 V, and in-range pixels follow the overexposed one in its row.
+       reach about 0.5 V of column swing, and in-range pixels follow the overexposed one in its
+       row.
      - The ramp's samples in ramp.csv and the function rows.

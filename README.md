@@ -79,8 +79,9 @@ Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with numpy, pyte
 
 | Command | What it does |
 |---|---|
-| `make demo` | Runs the illumination ramp through the whole slice at the typical corner, prints its codes and draws them against the light in doc/ramp_tt.png (the ramp stops at tt for now, see Results) |
+| `make demo` | Runs the illumination ramp through the whole slice at the typical corner, prints its codes and draws them against the light in doc/ramp_tt.png |
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/ |
 
-`make gmid` writes the gm/ID tables from which the devices are sized, and `make logic` and
-`make flow` run the sequencer's bench and its OpenROAD flow on their own.
+`make gmid` writes the gm/ID tables from which the devices are sized, `make logic` and
+`make flow` run the sequencer's bench and its OpenROAD flow on their own, and `make bench-inputs`
+writes the ramp's light schedule, the fpn's columns and the breakpoints of both slice benches again.
