@@ -231,18 +231,46 @@ and lifted them to 3.72 V, above VDDA (ramp, tt, plate_max_v). The bus switches 
 inverter stages after the short, so its charge goes through CH onto the bus as common mode, after
 the SHA has sampled.
 
+Pointer clock edge too slow
+---------------------------
+
+COL_CLK reaches the 512 pointer flip-flops (the replica's 496 or 508 copies and the real columns)
+straight from the sequencer's output buffer, a kit sg13g2_buf_2, and its edge takes about 6 ns.
+Every stop of the fpn bench fell 2.8 to 3.5 ns after a COL_CLK edge of the dark row, where the
+flip-flops switch at mid-rail, and on a falling edge the output of column 1's flip-flop dipped in
+every run that was read. In the fpn run with photodiode_linear it lost its bit, so columns 1 to
+15 of the dark row transferred nothing and read -1.005 V. The ramp at ff_cold read nothing from
+the row 3 line on in one development run, which fits the same fault. The slice has no COL_CLK
+driver of its own yet. It is open in the pending list, together with the line models of the
+architecture's column-wide lines.
+
+Dark row of the fpn bench read on its first frame
+-------------------------------------------------
+
+The fpn bench reads its dark row on the first frame after power-up, so the pixels start from their
+power-up level (2.53 V against 2.80 V after a reset in a dump) and the dark read is a step of
+about 270 mV. With mismatch that level spreads from pixel to pixel. On the nine dark reads of one
+sample the sigma at the pixel node came to 7.5 mV, and to 0.14 mV once each pixel's own swing was
+taken out (fpn, tt, sample 2, a run that stopped). The bench needs the reset lines that the ramp
+now has before it reads, and it is open in the pending list until it has them.
+
 Benches over their CPU budget
 -----------------------------
 
-The CI run of 2026-12-20 (``.ci/run`` on a clean clone, one ngspice thread a run, eight runs at a
-time) printed each run's elapsed time against the architecture's budget a corner. Over it were:
-the noise bench, 109 to 114 s against 60 s, because it runs seven .noise analyses and a check of
-the kit's noise, and the startup bench at ff_cold, 364 s against 300 s.
+``.ci/run`` on a clean clone of commit 9a37d63 (2026-12-21, one ngspice thread a run, eight runs
+at a time) printed each run's elapsed time against the architecture's budget a corner, and took
+37 minutes in all, over the 30 minutes it aims at. Over their budget were:
 
-The ramp and fpn benches are far over theirs. The ramp, which now runs to its end, took 1,397 to
-1,410 s a corner against 600 s (development runs, eight at a time on the machine), and the fpn
-samples 1,150 to 1,620 s against 300 s. A time point of the ramp costs about 44 ms, 3.3 Newton
-iterations over some 690 PSP devices, and the breakpoints that keep the run going double the
-time points of a pixel period (about 600 against 330 with corners 5 ns apart). The lines of the
-ramp are already cut to what its figures need: one idle line, three reset lines of no column,
-and five read lines of four columns.
+- the ramp, 1,248 to 1,306 s against 600 s at tt, ss_hot and ss_cold (ff_cold stopped at
+  1,217 s),
+- the fpn samples, which all three ran past the bench's 30-minute limit against 300 s,
+- the noise bench, 84 to 101 s against 60 s, because it runs seven .noise analyses and a check of
+  the kit's noise,
+- the startup bench at tt and ff_cold, 354 and 303 s against 300 s.
+
+A time point of the ramp costs about 44 ms, 3.3 Newton iterations over some 690 PSP devices, and
+the breakpoints that keep the run going double the time points of a pixel period (about 600
+against 330 with corners 5 ns apart). The lines of the ramp are already cut to what its figures
+need: one idle line, three reset lines of no column, and five read lines of four columns. The fpn
+samples, which run 16 columns, are the longest runs of CI, and the bench cannot give its figure
+until the pointer clock has its own driver and the dark row is read after a reset in a dump.

@@ -33,15 +33,19 @@ met on the way in the Design notes beside it. The datasheet is not written yet.
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/readout.toml` on the tree of the commit that
-added it (2026-12-20), every figure on the schematic. Rows without a figure are open in signoff/pending:
-ngspice stopped the ramp at three of four corners and every fpn sample with "timestep too small"
-(Design notes, "Slice benches stopping with timestep too small"), and the real-number model does
-not exist yet.
+The table is signoff's spec/table.md from `signoff run signoff/readout.toml` in `.ci/run` on a clean
+clone of commit 9a37d63 (2026-12-21), every figure on the schematic. The commits after it change
+documents and the pending list only. The ramp runs through the whole slice at tt, ss_hot and
+ss_cold, with 12.66, 9.74 and 11.45 LSB of code error and 0.37, 0.49 and 0.34% INL. At ff_cold
+ngspice stops it at 64.72 us with "timestep too small", so the corner rows of function and INL
+have no figure there, and the fpn samples ran past their 30-minute limit (Design notes, "Slice
+benches stopping with timestep too small" and "Pointer clock edge too slow"). These rows stay open
+in signoff/pending, with the real-number model, which does not exist yet. The codes of the ramp at
+tt against the light are in doc/ramp_tt.png, drawn by `make demo` from that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Illumination ramp codes against expected, typical | at most 82 |  | LSB |  |  |  | not measured |
+| Illumination ramp codes against expected, typical | at most 82 | 12.657 | LSB | tt | 12.657 | 12.657 | met on the schematic |
 | Illumination ramp codes against expected | at most 82 |  | LSB |  |  |  | not measured |
 | Endpoint INL at gain 2, extracted core | at most 1 |  | % |  |  |  | not measured |
 | Endpoint INL at gain 2, stretch | at most 0.3 |  | % |  |  |  | not measured (stretch) |
@@ -54,7 +58,7 @@ not exist yet.
 | Power-up to settled bias and output common modes | at most 20 | 2.84 | us | ff_cold | 1.6845 | 2.84 | met on the schematic |
 | Read noise at gain 2, pixel node, estimate from .noise | at most 400 | 245.67 | uV rms | ff_cold temp=70 | 226.99 | 245.67 | met on the schematic |
 | Read noise, stretch | at most 250 | 245.67 | uV rms | ff_cold temp=70 | 226.99 | 245.67 | met on the schematic (stretch) |
-| Analog power | at most 15 |  | mW |  |  |  | not measured |
+| Analog power | at most 15 | 14.023 | mW | tt | 14.023 | 14.023 | met on the schematic |
 | Model against transistors over the ramp | at most 2 |  | mV |  |  |  | not measured |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
