@@ -33,7 +33,9 @@ ribias vdda ibias_s 100meg
 * The first line after reset is idle (no select, no strobe) and runs four columns, so that the
 * common-mode loops, which refresh only in P2, settle before the first read. Three lines with no
 * column then reset rows 1 to 3, so that every read integrates from a reset in a dump, and five
-* lines read the four real columns of rows 0 to 3 and row 0 again.
+* lines read the four real columns of rows 0 to 3 and row 0 again. The lines and the COLUMNS
+* changes below are those of tools/ramp_light.py, and benches/ramp_breaks.inc follows them and
+* the stop time, so regenerate both (make bench-inputs) after a change.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
 rrstn rstn_s rstn 100
 vhi hi 0 pwl(0 0 1u {vddd})
