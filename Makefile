@@ -17,12 +17,22 @@ test:
 	$(PYTHON) -m pytest -v tests
 	bash tests/logic/faults.sh
 
-# every configuration, whole
+# every configuration, whole, side by side; each log is printed when its run ends
 signoff: rtl
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit $$?; \
-	done
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config, log in build/logs/signoff_$$name.log"; \
+		$(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+		result=0; wait $${run%%:*} || result=$$?; \
+		[ $$result -eq 0 ] || status=$$result; \
+		echo "== signoff run signoff/$${run#*:}.toml exited $$result"; \
+		cat build/logs/signoff_$${run#*:}.log; \
+	done; \
+	exit $$status
 
 check: all test signoff
 

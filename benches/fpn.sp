@@ -11,15 +11,16 @@ dark column offsets over 16 columns
 .include benches/fpn_breaks.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies and bias current through their source impedance, ramped up in 1 us, VRST present
-* from the start so that the reset devices, on until the drivers are powered, set every pixel
+* supplies and bias current through their source impedance in the datasheet's order: VDDA and
+* VDDD in 1 us, the references with them and never above VDDA, VRST over 2.5 us, because the
+* sequencer holds all 2,048 pixels in reset and their 10.6 nF charge from it (12 mA)
 * The run starts from zero (uic) because the operating point of the whole slice with its
 * switched-capacitor nodes does not converge.
 vdda vdda_s 0 pwl(0 0 1u {vdd})
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 pwl(0 0 1u {vddd})
 rddd vddd_s vddd 1
-vrst vrst_s 0 pwl(0 0 10n {vrst})
+vrst vrst_s 0 pwl(0 0 2.5u {vrst})
 rrst vrst_s vrst 10
 vreft reft_s 0 pwl(0 0 1u {reft})
 rreft reft_s reft 50
@@ -32,7 +33,8 @@ ribias vdda ibias_s 100meg
 * sequencer: reset released at 3 us, gain code 3 (gain 2)
 * Row 0 is the idle first line after reset and runs eight columns, so that the common-mode loops
 * settle before the first read. Row 1 is read dark over all sixteen columns, and row 2 is lit and
-* runs two columns, which is enough for the gain. The sequencer takes COLUMNS at the start of each
+* runs two columns, which is enough for the gain. Both integrate from the reset that the sequencer
+* holds until it starts. The sequencer takes COLUMNS at the start of each
 * row, so the count changes in the middle of the row before. benches/fpn_breaks.inc follows these
 * inputs and the stop time, so regenerate it with tools/breakpoints.py after a change.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
@@ -53,7 +55,7 @@ vlight light_gain 0 4.2e-3
 xslice vdda 0 vddd vrst ibias reft refb pd0_3 pd0_2 pd0_1 pd0_0 outp outn
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clr_n busp busn vbn vbc vcm sel_1 readout_slice
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n busp busn vbn vbc vcm sel_1 readout_slice
 
 * ADC front end, tracking in P1 of the sequencer, shifted to 3.3 V at the bench
 etrk trk 0 p1 0 {vdd/vddd}
@@ -67,9 +69,10 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 .option reltol=1e-3 cshunt=1e-15
 
 .control
-* XSPICE drops trtol to 1 when a deck holds 'A' devices. A trtol of 30 halves the time points of
-* a pixel period against the analog default of 7; every sample is taken from settled phases.
-set xtrtol=30
+* XSPICE drops trtol to 1 when a deck holds 'A' devices, so the analog default of 7 is set again.
+* A trtol of 30 let a step flip the pointer flip-flop of column 0 at ff_cold, 12 ns after COL_CLK
+* fell, with no edge on its clock or reset.
+set xtrtol=7
 save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
 + v(pd0_1) v(pd0_2) v(pd1_1) v(pd1_2) v(pd2_1) v(pd2_2) v(pd3_1) v(pd3_2) v(pd4_1) v(pd4_2) v(pd5_1) v(pd5_2) v(pd6_1) v(pd6_2) v(pd7_1) v(pd7_2) v(pd8_1) v(pd8_2) v(pd9_1) v(pd9_2) v(pd10_1) v(pd10_2) v(pd11_1) v(pd11_2) v(pd12_1) v(pd12_2) v(pd13_1) v(pd13_2) v(pd14_1) v(pd14_2) v(pd15_1) v(pd15_2)
 * The largest step is 50 ns, so the quiet dump takes few points; the breakpoint source ends a

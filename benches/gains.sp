@@ -18,20 +18,25 @@ vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
 * column input: reset level 1.7 V, signal level 1.7 V minus the swing
-* periods of 1 us, two swings (0.1 V, 0.4 V) for each of the gain codes 0, 1, 2, 3
-vswing swing 0 pwl(0 0.1 0.999u 0.1 1u 0.4 1.999u 0.4 2u 0.1 2.999u 0.1 3u 0.4 3.999u 0.4
-+ 4u 0.1 4.999u 0.1 5u 0.4 5.999u 0.4 6u 0.1 6.999u 0.1 7u 0.4 8u 0.4)
+* Periods of 1 us, three swings for each of the gain codes 0, 1, 2, 3: 0.1 V, 0.4 V and the full
+* scale, the swing that takes OUT to +1 V (0.5 V at gain 2, 0.667 V at gain 1.5, 1 V at gain 1).
+* Gain 0.5 would need 2 V; its last point is 1.6 V (OUT at +0.6 V), because the hold capacitors
+* are sampled through NMOS switches from a column that stays above 0.1 V.
+vswing swing 0 pwl(0 0.1 0.999u 0.1 1u 0.4 1.999u 0.4 2u 1.6 2.999u 1.6
++ 3u 0.1 3.999u 0.1 4u 0.4 4.999u 0.4 5u 1.0 5.999u 1.0
++ 6u 0.1 6.999u 0.1 7u 0.4 7.999u 0.4 8u 0.6667 8.999u 0.6667
++ 9u 0.1 9.999u 0.1 10u 0.4 10.999u 0.4 11u 0.5 12u 0.5)
 vshs_ref shs_l 0 pulse(0 1 0 1n 1n 300n 1u)
 bcol col_s 0 v = 1.7 - v(swing)*v(shs_l)
 rcol col_s col 1k
 
-* gain code: steps once a microsecond during the held reset
-ven1 en1 0 pwl(0 3.3 5.999u 3.3 6u 0)
-ven1b en1b 0 pwl(0 0 5.999u 0 6u 3.3)
-ven2 en2 0 pwl(0 3.3 3.999u 3.3 4u 0)
-ven2b en2b 0 pwl(0 0 3.999u 0 4u 3.3)
-ven6 en6 0 pwl(0 3.3 1.999u 3.3 2u 0)
-ven6b en6b 0 pwl(0 0 1.999u 0 2u 3.3)
+* gain code: steps every 3 us during the held reset
+ven1 en1 0 pwl(0 3.3 8.999u 3.3 9u 0)
+ven1b en1b 0 pwl(0 0 8.999u 0 9u 3.3)
+ven2 en2 0 pwl(0 3.3 5.999u 3.3 6u 0)
+ven2b en2b 0 pwl(0 0 5.999u 0 6u 3.3)
+ven6 en6 0 pwl(0 3.3 2.999u 3.3 3u 0)
+ven6b en6b 0 pwl(0 0 2.999u 0 3u 3.3)
 
 * dump phases, 1 ns edges through 50 Ohm
 vshs shs_s 0 pulse(0 3.3 10n 1n 1n 290n 1u)
@@ -68,6 +73,20 @@ vclr clrn 0 {vddd}
 * column hold and transfer, bus, references, PGA, SHA, ADC
 xsh col busp_c busn_c shs shr shb p2 clk clrn selin selo vddd vdda 0 column_sh
 xbus busp_c busn_c busp busn 0 bus_load
+
+* the other 511 columns: one replica at the column end of the bus, never selected, sampling its
+* own column at the reset level through 2 Ohm (1 kOhm a column)
+vcolr colr_s 0 1.7
+rcolr colr_s colr 2
+xidle colr busp_c busn_c shs shr shb p2 clk clrn lo selr vddd vdda 0 column_sh copies=511
+vlo lo 0 0
+
+* Hold the replica's plates through 1 GOhm: at ff_cold the operating point failed while only the
+* leakage of 511 open switches set them.
+rkrbs xidle.bs 0 1e9
+rkrbr xidle.br 0 1e9
+rkrcs xidle.cs colr 1e9
+rkrcr xidle.cr colr 1e9
 xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
 xpga busp busn pgap pgan vcm ib_pga p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b en2 en2b en6 en6b vdda 0 pga_cds
 xsha pgap pgan outp outn vcm reft refb ib_sha p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 sha
@@ -84,15 +103,15 @@ rsset sset xsha.cmc 1e9
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(smp_p) v(smp_n) v(outp) v(outn) v(pgap) v(pgan) v(swing)
-tran 0.5n 8u
+tran 0.5n 12u
 let vs = v(smp_p) - v(smp_n)
 echo "code vin vout" > gains.csv
 let k = 0
-while k < 8
+while k < 12
   let tk = k*1u + 960n
   meas tran vo find vs at=$&tk
-  let code = floor(k/2)
-  let vin = 0.1 + 0.3*(k - 2*floor(k/2))
+  meas tran vin find v(swing) at=$&tk
+  let code = floor(k/3)
   echo "$&code $&vin $&vo" >> gains.csv
   let k = k + 1
 end

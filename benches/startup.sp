@@ -12,13 +12,17 @@ rdda vdda_s vdda 0.5
 vddd vddd_s 0 pwl(0 0 5u {vddd})
 rddd vddd_s vddd 1
 
-* references present from t = 0, through their source resistance
-vrst vrst_s 0 {vrst}
-rrst vrst_s vrst 10
-vreft reft_s 0 {reft}
-rreft reft_s reft 50
-vrefb refb_s 0 {refb}
-rrefb refb_s refb 50
+* references in the datasheet's order at its limit: each follows VDDA + 0.3 V until it reaches its
+* level, through its source resistance
+brst vrst_s 0 v = min({vrst}, v(vdda_s) + 0.3)
+vrst vrst_s vrst_m 0
+rrst vrst_m vrst 10
+breft reft_s 0 v = min({reft}, v(vdda_s) + 0.3)
+vreft reft_s reft_m 0
+rreft reft_m reft 50
+brefb refb_s 0 v = min({refb}, v(vdda_s) + 0.3)
+vrefb refb_s refb_m 0
+rrefb refb_m refb 50
 ibias 0 ibias {ibias}
 ribias ibias 0 100meg
 

@@ -199,6 +199,15 @@ diverged iterate. The attempts that followed, each a development run of the ramp
 11. Attempt 10 with a corner every 1 ns from 10 to 25 ns after P2: tt stopped at 57.84 us and
     ff_cold at 35.79 us, 89 ns after P2 rose, far from any corner.
 
+12. With the column-wide line models, the plate fix and the sequencer's held reset, the ramp
+    (47 us) ran through at tt and stopped at ss_hot (16.82 us), ss_cold (16.81 us) and ff_cold
+    (31.34 us). The ss stops fell 41 to 55 ns after P2 rose in the period that reads the
+    overexposed pixel, where the PGA and SHA are driven into their rails. tools/breakpoints.py
+    now puts a corner every 1 ns through that period (``--overload``), and ss_hot and ss_cold ran
+    through. The ff_cold stop came from a pointer flip-flop that lost its bit inside a step (see
+    "Pointer bit lost to a loose truncation tolerance"). With a trtol of 7 all four corners ran
+    the whole ramp in development runs (ss_hot, ss_cold and ff_cold with the extracted core).
+
 A stop is a rare event at one transition among some 30,000 time points, and which transition
 fails moves with every change of the corners, the light or the tolerances. A run is repeatable:
 the same deck stopped at the same time in every run (ff_cold at 64.7171 us under attempts 8 and
@@ -207,10 +216,10 @@ benches/ramp_breaks.inc, which ran tt, ss_hot and ss_cold to the end. ff_cold st
 pending list with the time and transition of its stop. Attempt 10 showed that ff_cold itself
 reads correctly when the run goes through.
 
-A trtol of 30 in place of the analog default of 7 halves the time points of a pixel period. The
-ramp at tt gave 12.66 LSB, 0.352% INL and 14.02 mW with 30, and 11.66 LSB, 0.346% and 14.03 mW
-with 7 (1,870 s), and no sampled output moved by more than 0.42 mV, below one LSB. Looser
-vntol and abstol (1e-5 V and 1e-10 A) stopped the ramp at tt at 35.40 us.
+A trtol of 30 in place of the analog default of 7 halved the time points of a pixel period, and
+moved no sampled output by more than 0.42 mV (ramp, tt), but it let a step flip a pointer
+flip-flop, so the slice benches are back at 7. Looser vntol and abstol (1e-5 V and 1e-10 A)
+stopped the ramp at tt at 35.40 us.
 
 Ramp reads that integrate from power-up
 ---------------------------------------
@@ -218,59 +227,142 @@ Ramp reads that integrate from power-up
 In the first light schedule the first read of rows 1 to 3 integrated from power-up. At power-up
 the reset PMOS turns off while VDDA is still rising, before the pixel reaches VRST, so the pixels
 started at 2.52 V instead of 2.79 V after a reset in a dump (ramp, ff_cold), and those reads came
-0.2 to 0.3 V above their planned swing. The ramp now runs three lines of no column after the idle
-line, which reset rows 1 to 3, so every read integrates from a reset in a dump. Such a line is a
-dump and one empty period, about 40% of the CPU time of a line of four columns.
+0.2 to 0.3 V above their planned swing. The ramp then ran three lines of no column after the idle
+line, which reset rows 1 to 3, each a dump and one empty period, about 40% of the CPU time of a
+line of four columns. The sequencer now holds every row in reset (RST[3:0] high) while it is in
+reset, so each row's first read integrates from the end of that reset. The ramp dropped its
+three reset lines and the fpn bench reads its dark row on the first frame. The reset test checks
+the held value of every output.
 
 Plate short lifted the floating plates above VDDA
 -------------------------------------------------
 
 The 40 um plate short and the bus switches opened on one edge. The short's channel charge then
 landed on the floating column-side plates, whose only capacitance to ground is their junctions,
-and lifted them to 3.72 V, above VDDA (ramp, tt, plate_max_v). The bus switches now open two
-inverter stages after the short, so its charge goes through CH onto the bus as common mode, after
-the SHA has sampled.
+and lifted them to 3.72 V, above VDDA (ramp, tt, plate_max_v). Two inverter stages of delay on the
+bus switches did not cure it: the select gate's own pull-up drove the short's gate, and the delay
+stages switched at mid-rail while the PMOS was still on. In a development run of the ramp at tt
+the bottom plate of column 0 jumped from 1.387 to 1.868 V as its bus switch opened at the end of
+the first transfer, and the column-side plate reached 3.52 V.
+
+The plate short's gate now has a stage of its own with a weak pull-up (0.6/2 um), so the PMOS
+turns off over about 6 ns, and the bus switches follow it through a slow stage (a 0.3/2 um
+pull-down into a 5 x 5 um MIM), so they close within 1 ns of the short and open 1.5 to 2.5 ns after
+it is off. The short is 20 um wide. A column_sh check with the column sampled at 1.62 and 1.70 V
+and the bus at 1.39 V put the plate's peak 19 to 23 mV above its level in the transfer (3.054 V
+at tt, ss_hot and ff_cold). The ramp measures the headroom as the smallest difference between
+VDDA and the plate at one instant, no longer the lowest VDDA of the run against the highest
+plate.
 
 Pointer clock edge too slow
 ---------------------------
 
-COL_CLK reaches the 512 pointer flip-flops (the replica's 496 or 508 copies and the real columns)
-straight from the sequencer's output buffer, a kit sg13g2_buf_2, and its edge takes about 6 ns.
-Every stop of the fpn bench fell 2.8 to 3.5 ns after a COL_CLK edge of the dark row, where the
-flip-flops switch at mid-rail, and on a falling edge the output of column 1's flip-flop dipped in
-every run that was read. In the fpn run with photodiode_linear it lost its bit, so columns 1 to
-15 of the dark row transferred nothing and read -1.005 V. The ramp at ff_cold read nothing from
-the row 3 line on in one development run, which fits the same fault. The slice has no COL_CLK
-driver of its own yet. It is open in the pending list, together with the line models of the
-architecture's column-wide lines.
+COL_CLK reached the 512 pointer flip-flops (the replica's 496 or 508 copies and the real columns)
+straight from the sequencer's output buffer, a kit sg13g2_buf_2, and its edge took about 6 ns.
+Every stop of the fpn bench fell 2.8 to 3.5 ns after a COL_CLK edge of the dark row. The slice now
+drives COL_CLK from a kit buf_16 into its own 8-section line model, with an edge of about 2 ns at
+the far end (ramp, ff_cold), and every column-wide line has its own driver and line model.
+
+Pointer bit lost to a loose truncation tolerance
+------------------------------------------------
+
+With the new clock driver, the ramp at ff_cold still lost column 0's pointer bit in its first
+read line, 12 ns after COL_CLK fell and with no edge on the flip-flop's clock or reset, so no
+column of that line reached the bus. The same 0.6 us of the run with the analog default trtol of
+7 kept the bit; with the trtol of 30 it flipped again, also with a largest step of 5 ns. The
+slice benches now run at a trtol of 7, which cost about 8% more time points there. The lost bits
+of the earlier fpn and ramp runs fit the same cause.
 
 Dark row of the fpn bench read on its first frame
 -------------------------------------------------
 
-The fpn bench reads its dark row on the first frame after power-up, so the pixels start from their
-power-up level (2.53 V against 2.80 V after a reset in a dump) and the dark read is a step of
-about 270 mV. With mismatch that level spreads from pixel to pixel. On the nine dark reads of one
-sample the sigma at the pixel node came to 7.5 mV, and to 0.14 mV once each pixel's own swing was
-taken out (fpn, tt, sample 2, a run that stopped). The bench needs the reset lines that the ramp
-now has before it reads, and it is open in the pending list until it has them.
+The fpn bench read its dark row on the first frame after power-up, so the pixels started from
+their power-up level (2.53 V against 2.80 V after a reset in a dump) and the dark read was a step
+of about 270 mV. With mismatch that level spread from pixel to pixel. On the nine dark reads of
+one sample the sigma at the pixel node came to 7.5 mV, and to 0.14 mV once each pixel's own swing
+was taken out (fpn, tt, sample 2, a run that stopped). Since the sequencer holds every row in
+reset until it starts, the first read integrates from a reset (see "Ramp reads that integrate
+from power-up").
 
 Benches over their CPU budget
 -----------------------------
 
 ``.ci/run`` on a clean clone of commit 9a37d63 (2026-12-21, one ngspice thread a run, eight runs
 at a time) printed each run's elapsed time against the architecture's budget a corner, and took
-37 minutes in all, over the 30 minutes it aims at. Over their budget were:
+37 minutes in all, over the 30 minutes it aims at. Over their budget were the ramp (1,248 to
+1,306 s against 600 s), the fpn samples (past the bench's 30-minute limit against 300 s), the
+noise bench (84 to 101 s against 60 s) and the startup bench at tt and ff_cold (354 and 303 s
+against 300 s).
 
-- the ramp, 1,248 to 1,306 s against 600 s at tt, ss_hot and ss_cold (ff_cold stopped at
-  1,217 s),
-- the fpn samples, which all three ran past the bench's 30-minute limit against 300 s,
-- the noise bench, 84 to 101 s against 60 s, because it runs seven .noise analyses and a check of
-  the kit's noise,
-- the startup bench at tt and ff_cold, 354 and 303 s against 300 s.
+The ramp now runs 47 to 50 us instead of 66 us, because the sequencer's held reset replaced its
+three reset lines, but the trtol of 7 and the corners through the overexposed read cost time
+points. In a development run at ff_cold (extracted core, 2026-12-21) it took 37,756 time points:
+3,959 in the 3 us of power-up, about 1,100 in each dump and about 4,400 in the five periods of
+each read line, some 880 a period. Its analysis took 931 s at tt with few other runs on the
+machine and 1,460 to 1,620 s with eight to ten. A time point costs 30 to 45 ms over some 700 PSP
+devices, so the ramp cannot meet 600 s without fewer transitions. The lines are already cut to
+what its figures need: one idle line, long enough for the common-mode loops, and five read lines
+of four columns.
 
-A time point of the ramp costs about 44 ms, 3.3 Newton iterations over some 690 PSP devices, and
-the breakpoints that keep the run going double the time points of a pixel period (about 600
-against 330 with corners 5 ns apart). The lines of the ramp are already cut to what its figures
-need: one idle line, three reset lines of no column, and five read lines of four columns. The fpn
-samples, which run 16 columns, are the longest runs of CI, and the bench cannot give its figure
-until the pointer clock has its own driver and the dark row is read after a reset in a dump.
+The fpn bench runs 16 real columns (about 1,700 PSP devices) through 28.4 us. At tt it did not
+finish within its 30-minute limit in ``signoff sim`` (2026-12-21), and a copy that printed its
+progress reached 9.6 us in 14 minutes with nine other runs on the machine. Its column_fpn row
+stays pending until the bench is fast enough to run in CI.
+
+The loops bench (67 to 83 s against 30 s) recomputes the operating point of the slice's leaves
+before each of its nine AC runs, about 60% of it in the two real column_sh cells.
+
+Common mode not settled at the first read
+-----------------------------------------
+
+The switched-capacitor common-mode loops refresh only in P2 and leave about a third of their
+error each period. With an idle line of four columns, five periods, the PGA's output common mode
+was still 73 mV above VCM at the first read at ss_hot and came down by 52 mV over the ramp
+(pga_cm_first and pga_cm_last). The bus follows it in the reset, so the column-side plates rose
+with it and the plate headroom at ss_hot was 0.089 V (ramp, ss_hot, extracted core). On the
+sensor the idle line runs 512 periods. The ramp's idle line now runs 16 columns.
+
+SHA tracking loop
+-----------------
+
+The loops bench broke the SHA's unity-gain tracking loop for the first time and found 38 to 43
+degrees of phase margin with a crossover near 200 MHz (loops, every corner, schematic). The SHA
+now switches 6 pF onto each output while it tracks, through a transmission gate whose resistance
+adds a zero near crossover, which gives 67 to 78 degrees. Wider gates lowered the margin to about
+60 degrees at ff_cold. The PGA's reset loop has 69 to 74 degrees.
+
+Extracted core simulated finger by finger
+-----------------------------------------
+
+Magic extracts every finger of a drawn transistor as a device of its own, so the drawn ota_fc
+became 359 PSP devices against the schematic's 24, and its own bench ran about 12 times longer. The
+slice benches would have been several times slower. tools/merge_fingers.py merges devices that
+share their terminals, model and length into one with the summed width, junction geometry and
+ng, merges parallel MIM units of one size with m, drops shorted dummies and keeps every wire
+capacitance. signoff's LVS matches the merged netlists against the schematics, and the benches
+simulate them (``extracted`` in the configuration).
+
+SHA open in the gap between P2 and P1
+-------------------------------------
+
+In the one-tick gap between P2 and P1 the SHA has neither its tracking nor its flip-around
+feedback, so its OTA leaves the tracked level and saturates at about -2.6 V differential every
+period (settle bench, tt, development run). It recovers within 21 to 27 ns of P1, and the settling
+and edge-error rows hold, so the figure of settle_ns for the SHA is its step from the tracked level
+at the end of P2. The gap is left as it is, because the sampled charge sits on the SHA's input
+capacitors and not on its output.
+
+PGA settling on the real column
+-------------------------------
+
+The settle bench now drives a column through column_sh on the modelled P2 line, with bus_load,
+the idle columns and every phase through its real driver, from a start at zero with the supplies
+ramped in the datasheet's order. At ss_hot the PGA needs 116.5 ns to come within 0.5 mV of its
+held level, against the 110 ns of the settling row (settle, ss_hot, development run of
+2026-12-21, relative tolerance 1e-4). The old bench, with an ideal 1 ns column switch and no bus
+load, read 99.8 ns there. A relative tolerance of 1e-3 moved the figure by 2.6 ns, so the bench
+runs at 1e-4. With 500 ns held phases instead of 1 us the figure read 107.1 ns, because the PGA
+creeps about 0.37 mV/us through the held P2 at 70 C, so the held reference itself moves. The cause
+of the creep (VCM sagging about 19 mV over the run, or leakage at 70 C) is not found yet, and the
+row stays open in the pending list.
+

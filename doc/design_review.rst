@@ -106,11 +106,12 @@ architecture, and the bench or run that covers it. No requirement was eased.
      - Each bench prints its CPU time in the CI log, compared with the budget of the
        architecture's bench table.
 
-The first cut was reviewed again, with its netlists, benches and the ramp's waveforms. The rows
-below are the findings that the slice benches of this release answer. The others of that review
-(the column-wide lines, the settle and loops benches, wire corners, the ramp's span and review
-figures as rows, full scale at the low supply, and the worst-case tests) are open in the pending
-list.
+The first cut was reviewed again, with its netlists, benches and the ramp's waveforms, and the
+column-wide lines of the architecture were worked against the specification. The rows below keep
+those findings. Each names the bench or test that covers it, and the figures are in the README's
+results table. A second review of the plan found two cases that hold: the settle bench could pass
+without timing the PGA at the product's own edges, and the P2 driver was simulated without the
+other 511 columns and its 51.2 mm line. Rows 14 and 13 answer them.
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +128,73 @@ list.
        A step across a fast drive-chain transition makes the compiled PSP model diverge.
      - No figure for five binding rows
      - A breakpoint source made from the sequencer's own Icarus run (tools/breakpoints.py)
-       shortens the step through every drive chain, every Icarus event and the part of the supply
-       ramp where the latches settle (Design notes, "Slice benches stopping with timestep too
-       small").
+       shortens the step through every drive chain, every Icarus event, the supply ramp and the
+       overexposed read. The plates no longer rise above VDDA, and the slice benches run at a
+       trtol of 7, which keeps the pointer flip-flops from flipping inside a step (Design notes).
      - The ramp and fpn benches at every corner in CI.
+   * - 13
+     - The column copy of P2 had one 2 kOhm section and COL_CLK and COL_CLR_N none, yet each is
+       51.2 mm with 511 gate loads. The far column's P2 would lag by about 20 ns, longer than the
+       12.5 ns gap before P1.
+     - Breaks the function on the die
+     - Every column-wide line is modelled as 8 sections of TopMetal2 (line_load) and has its own
+       driver: a three-stage chain for the column's P2, a kit buf_16 for COL_CLK and an inv_8
+       for COL_CLR_N. The select gate's P2 devices are 1 um wide, and each idle column has its
+       own pointer level shifter (copies).
+     - far_lag_ns of the ramp and settle benches, and the project rows p2_break_before_p1 and
+       p2_break_before_select (ramp) at every corner.
+   * - 14
+     - The settle bench closed the column switch from an ideal 1 ns edge without bus_load or the
+       idle columns, and gated no error at the product's own edges.
+     - A binding row can pass on a chain that fails it
+     - The settle bench drives a column through column_sh on the modelled P2 line with the idle
+       columns' loads, bus_load and every phase through its real level shifter and driver, and
+       times the PGA to 0.5 mV from P2 and the SHA to 1 mV from P1.
+     - settle_ns (settling) and the project row edge_error at every corner.
+   * - 15
+     - The SHA's unity-gain tracking loop and the PGA's reset loop were never broken, the PGA at
+       gain 0.5 was checked only with a column selected, and its CMFB only at gain 0.5.
+     - Binding phase margins passed on the easier loops
+     - The loops bench breaks every loop that a phase sets up and reports the worst of each. The
+       SHA's tracking loop had 38 to 43 degrees, so the SHA now switches 6 pF onto each output
+       while it tracks.
+     - pm_pga_deg, pm_sha_deg and pm_cmfb_deg as the worst of their loops, and the project row
+       pm_pga_reset.
+   * - 16
+     - Wire resistors followed no corner: res_rpara is 1.0 in every resistor corner, and the
+       plain resistors dropped the Rparasitic's tc1.
+     - Timing margins overstated at the slow corners
+     - Every wire section takes the corner's sheet resistance of its layer (rsh_metal, rsh_tm1,
+       rsh_tm2) and tc1 = 3.53e-3.
+     - The ramp's far-column figures at ss_hot.
    * - 17
      - The ramp's samples spanned 0.19 to 0.49 V of column swing at ss_hot, because reads that
        integrated from power-up started from a pixel below VRST, and the overexposed pixel was
        the last read of its row.
      - INL and function judged on part of the range
-     - Every read integrates from a reset in a dump, one read is at zero light, 19 in-range reads
-       reach about 0.5 V of column swing, and in-range pixels follow the overexposed one in its
-       row.
+     - The sequencer holds every row in reset until it starts, so every read integrates from a
+       reset. One read is at zero light, 18 in-range reads reach about 0.5 V of column swing,
+       and in-range pixels follow the overexposed one in its row.
      - The ramp's samples in ramp.csv and the function rows.
+   * - 18
+     - The plate headroom, the largest gate and junction voltages and the current into REFT at
+       power-up were printed but gated nothing, and the ramp brought VRST up in 10 ns.
+     - A later change can break a reviewed rule unseen
+     - Project rows on the shortest bench that shows each. The benches ramp their references in
+       the datasheet's order, never above VDDA + 0.3 V. The plate short no longer lifts the
+       floating plates (Design notes).
+     - plate_headroom, overexposed_gate and overexposed_junction (ramp), reft_junction,
+       refb_junction and pixel_junction (startup), at every corner.
+   * - 19
+     - VCM is 0.394 VDDA, so OUTN reaches 0.735 V at full scale and 3.135 V, and the gains bench
+       stopped at 0.4 V of swing.
+     - The gain rows may not hold at full scale
+     - The gains bench adds the full-scale point at every code and corner.
+     - gain_ratio.
+   * - 20
+     - The --windows path of meas.settle and the --worst path of meas.loopgain had no tests, and
+       a clipped step could report an early settling time.
+     - A max or min slip would pass CI
+     - Tests with unequal values in both orders, and no settling figure when the step's
+       amplitude is off by more than 1%.
+     - The project's pytest run.

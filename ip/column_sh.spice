@@ -4,7 +4,8 @@
 xchs bs cs cap_cmim w=51.6u l=51.6u m={copies}
 xchr br cr cap_cmim w=51.6u l=51.6u m={copies}
 
-* sample switches: column at 1.1 to 1.6 V, NMOS with 3.3 V gate has Vov above 0.8 V
+* sample switches: the column is sampled at up to 1.75 V, where body effect lifts the NMOS threshold
+* to about 1.0 V, so the switch keeps 0.43 V of overdrive at ss_hot (3.135 V gate) and 0.55 V at tt
 xmshs col shs cs vssa sg13_hv_nmos w=1u l=0.6u m={copies}
 xmshr col shr cr vssa sg13_hv_nmos w=1u l=0.6u m={copies}
 
@@ -13,26 +14,37 @@ xmbs bs shb vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
 xmbr br shb vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
 
 * pointer stage: kit flip-flop on the core supply, shifted up for the 3.3 V switches
-* The shifter is not multiplied with copies: ngspice rejects an m two levels above its devices,
-* and in idle copies it holds a static level.
+* The shifter takes copies as a parameter, because ngspice rejects an m two levels above its
+* devices; each idle column drives its own select gates.
 xff sel_out sel_out_n col_clk sel_in col_clr_n vddd vssa sg13g2_dfrbp_1 m={copies}
-xls sel_out sel_hv sel_hv_b vddd vdda vssa level_shifter
+xls sel_out sel_hv sel_hv_b vddd vdda vssa level_shifter copies={copies}
 
-* select gate: the column reaches the bus only while its stage is set and P2 is high
-xmna1 xfer_b sel_hv vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
-xmna2 xfer_b p2 vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
-xmna3 xfer_b sel_hv nand_mid vssa sg13_hv_nmos w=4u l=0.6u m={copies}
-xmna4 nand_mid p2 vssa vssa sg13_hv_nmos w=4u l=0.6u m={copies}
-xmxi1 xfer xfer_b vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
-xmxi2 xfer xfer_b vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
+* select gate: the column reaches the bus only while its stage is set and P2 is high.
+* P2 is a column-wide line with 511 of these inputs, so its two devices are near minimum
+* (about 8 fF a column); the select side, local to the column, is wider.
+xmna1 nand_o sel_hv vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
+xmna2 nand_o p2 vdda vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmna3 nand_o sel_hv nand_mid vssa sg13_hv_nmos w=4u l=0.6u m={copies}
+xmna4 nand_mid p2 vssa vssa sg13_hv_nmos w=1u l=0.6u m={copies}  $ a quarter of the overlap that kicked nand_mid
+xmxi1 xfer nand_o vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
+xmxi2 xfer nand_o vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
 
-* Delay the bus switches by two stages, so the plate short opens while the plates still hang on
-* the bus. Its 40 um of channel charge then lands on the bus as common mode, after the SHA has
-* sampled, instead of lifting the floating plates above VDDA.
-xmxd1 xfer_d xfer vdda vdda sg13_hv_pmos w=1u l=0.5u m={copies}
-xmxd2 xfer_d xfer vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
-xmxd3 xfer_bus xfer_d vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
-xmxd4 xfer_bus xfer_d vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
+* plate-short gate: a weak pull-up turns the PMOS off over about 6 ns, so its channel charge
+* leaves through the closed bus switches as a small current, 20 mV on the plates
+xmxb1 xfer_b xfer vdda vdda sg13_hv_pmos w=0.6u l=2u m={copies}
+xmxb2 xfer_b xfer vssa vssa sg13_hv_nmos w=4u l=0.6u m={copies}
+
+* The bus switches open only once the plate short is off: a weak pull-down into 38 fF delays
+* their fall by 1.5 to 2.5 ns after it, while a strong pull-up closes them within 1 ns of the
+* short. Its channel charge then lands on the bus as common mode, after the SHA has sampled.
+* Opened first, the floating plates took that charge and rose 0.5 V, above VDDA.
+xmxd1 xfer_d xfer_b vdda vdda sg13_hv_pmos w=2u l=0.5u m={copies}
+xmxd2 xfer_d xfer_b vssa vssa sg13_hv_nmos w=0.3u l=2u m={copies}
+xcxd xfer_d vssa cap_cmim w=5u l=5u m={copies}
+xmxd3 xfer_e xfer_d vdda vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmxd4 xfer_e xfer_d vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmxd5 xfer_bus xfer_e vdda vdda sg13_hv_pmos w=4u l=0.5u m={copies}
+xmxd6 xfer_bus xfer_e vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
 
 * bus switches: bus sits at VCM = 1.3 V, NMOS with Vgs of 2 V; about 4 fF of junction on the bus,
 * 2 pF over 511 idle columns, and a few hundred Ohm in series with CH
@@ -40,7 +52,7 @@ xmbp bs xfer_bus busp vssa sg13_hv_nmos w=6u l=0.6u m={copies}
 xmbn br xfer_bus busn vssa sg13_hv_nmos w=6u l=0.6u m={copies}
 
 * plate short: the column-side plates rise to VCOL + VCM (up to 3.0 V), where the PMOS carries it;
-* 40u keeps its resistance in series with CH under the bus's own at ss_hot
-xmshp cs xfer_b cr vdda sg13_hv_pmos w=40u l=0.5u m={copies}
+* 20u keeps its resistance in series with CH under the bus's own at ss_hot
+xmshp cs xfer_b cr vdda sg13_hv_pmos w=20u l=0.5u m={copies}
 xmshn cs xfer cr vssa sg13_hv_nmos w=4u l=0.6u m={copies}
 .ends column_sh

@@ -1,6 +1,6 @@
 * phase and dump line drivers
 .subckt drivers rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clr p1 p2 gainq1 gainq0
-+ rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0 shs_hv shr_hv shb_hv cbias_hv col_clr_n
++ rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0 shs_hv shr_hv shb_hv cbias_hv col_clr_n p2col_hv
 + p1_hv p1b_hv p1e_hv p1eb_hv p2_hv p2b_hv p2e_hv p2eb_hv en1 en1b en2 en2b en6 en6b vddd vdda vssa
 
 * pixel reset: active low for the PMOS reset devices, 2 pF of row line
@@ -42,8 +42,8 @@ xmshr3n shr_hv shr_d vssa vssa sg13_hv_nmos w=8u l=0.6u
 * column bias enable
 xlsc cbias cbias_hv cbias_lo vddd vdda vssa level_shifter
 
-* pointer clear: the kit flip-flop resets low
-xclr col_clr_n col_clr vddd vssa sg13g2_inv_2
+* pointer clear: the kit flip-flop resets low; inv_8 for the column-wide line and 511 reset pins
+xclr col_clr_n col_clr vddd vssa sg13g2_inv_8
 
 * phases: the early pair drives the bottom-plate switches, two stages ahead of the late pair
 xlsp1 p1 p1_a p1_ab vddd vdda vssa level_shifter
@@ -72,6 +72,15 @@ xmp2l3p p2b_m p2eb_hv vdda vdda sg13_hv_pmos w=8u l=0.5u
 xmp2l3n p2b_m p2eb_hv vssa vssa sg13_hv_nmos w=4u l=0.6u
 xmp2l4p p2b_hv p2b_m vdda vdda sg13_hv_pmos w=32u l=0.5u
 xmp2l4n p2b_hv p2b_m vssa vssa sg13_hv_nmos w=16u l=0.6u
+* column copy of P2: its own chain from the level shifter, fanout 4 a stage, into the 51.2 mm
+* line (4.9 pF) and 511 select gates (about 4 pF): a 2 ns edge, so the far column lags the
+* sequencer's P2 by at most 5 ns at ss_hot (far_lag_ns)
+xmp2c1p p2c_a p2_ab vdda vdda sg13_hv_pmos w=6u l=0.5u
+xmp2c1n p2c_a p2_ab vssa vssa sg13_hv_nmos w=3u l=0.6u
+xmp2c2p p2c_b p2c_a vdda vdda sg13_hv_pmos w=24u l=0.5u
+xmp2c2n p2c_b p2c_a vssa vssa sg13_hv_nmos w=12u l=0.6u
+xmp2c3p p2col_hv p2c_b vdda vdda sg13_hv_pmos w=96u l=0.5u
+xmp2c3n p2col_hv p2c_b vssa vssa sg13_hv_nmos w=48u l=0.6u
 
 * gain decode on the core supply: en1 = !(g1 & g0), en2 = !g1, en6 = !g1 & !g0
 xdec1 en1_lo gainq1 gainq0 vddd vssa sg13g2_nand2_1

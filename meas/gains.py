@@ -43,15 +43,21 @@ def worst_ratio_error(gains, nominal=NOMINAL):
     return worst
 
 
-def gains_from_table(codes, inputs, outputs):
-    """Measure each code's gain from its two (input, output) rows."""
+def gains_from_table(codes, inputs, outputs, span="full"):
+    """Measure each code's gain from its rows, sorted by input.
+
+    span "full" takes the slope from the smallest to the largest input,
+    which holds the full-scale point; "low" takes the two smallest inputs.
+    """
+    if span not in ("full", "low"):
+        raise MeasError(f"span {span!r} is neither full nor low")
     measured = {}
     for code in sorted(set(codes)):
-        rows = [k for k, value in enumerate(codes) if value == code]
-        if len(rows) != 2:
-            raise MeasError(f"gain code {code} has {len(rows)} row(s), expected 2")
-        first, second = rows
-        measured[code] = two_point_gain(inputs[first], outputs[first], inputs[second], outputs[second])
+        rows = sorted((inputs[k], outputs[k]) for k, value in enumerate(codes) if value == code)
+        if len(rows) < 2:
+            raise MeasError(f"gain code {code} has {len(rows)} row(s), expected at least 2")
+        last = rows[1] if span == "low" else rows[-1]
+        measured[code] = two_point_gain(*rows[0], *last)
     return measured
 
 
@@ -59,7 +65,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="meas.gains",
         description="Gain ratio error from a table with the columns code (0..3), vin and vout (V), "
-        "two rows for each code.",
+        "at least two rows for each code. The codes are compared over their two smallest inputs and "
+        "over their full range, and ratio_error_pct is the worse.",
     )
     parser.add_argument("--file", default="gains.csv", help="table in the run folder (default gains.csv)")
     parser.add_argument("--codes", type=int, default=4, help="number of gain codes that must be present")
@@ -70,14 +77,22 @@ def main(argv=None):
     if np.any(codes != np.round(codes)):
         raise MeasError("a gain code is not an integer")
     codes = [int(code) for code in codes]
-    measured = gains_from_table(codes, columns["vin"], columns["vout"])
-    if len(measured) != args.codes:
-        raise MeasError(f"{len(measured)} gain code(s) in the table, expected {args.codes}")
 
-    for code, gain in measured.items():
-        emit(f"gain_code{code}", gain)
-    error, (i, j) = worst_ratio_error(measured)
-    print(f"worst pair: codes {i} and {j}")
+    # Compare the codes over their low inputs and over their full range
+    worst = None
+    for span in ("low", "full"):
+        measured = gains_from_table(codes, columns["vin"], columns["vout"], span)
+        if len(measured) != args.codes:
+            raise MeasError(f"{len(measured)} gain code(s) in the table, expected {args.codes}")
+        for code, gain in measured.items():
+            emit(f"gain_code{code}_{span}", gain)
+        error, pair = worst_ratio_error(measured)
+        emit(f"ratio_error_{span}_pct", error)
+        if worst is None or error > worst[0]:
+            worst = (error, pair, span)
+
+    error, (i, j), span = worst
+    print(f"worst pair: codes {i} and {j}, {span} range")
     emit("ratio_error_pct", error)
 
 

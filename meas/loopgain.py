@@ -98,6 +98,34 @@ def parse_loop(text):
     return name, path
 
 
+def parse_group(text):
+    """GROUP takes every loop named GROUP_*; GROUP=NAME,NAME takes the loops named."""
+    group, separator, listed = text.partition("=")
+    members = tuple(listed.split(",")) if separator else None
+    if not group.isidentifier() or (members is not None and not all(name.isidentifier() for name in members)):
+        raise argparse.ArgumentTypeError(f"expected GROUP or GROUP=NAME,NAME, got {text!r}")
+    return group, members
+
+
+def worst_margin(margins, group, members=None):
+    """Return (loop, margin) of the least phase margin in a group of loops.
+
+    The group is the loops named in members, or, without members, every
+    loop whose name starts with GROUP_.
+    """
+    if members is None:
+        names = [name for name in margins if name.startswith(group + "_")]
+    else:
+        missing = [name for name in members if name not in margins]
+        if missing:
+            raise MeasError(f"--worst {group}: no loop named {', '.join(missing)}")
+        names = list(members)
+    if not names:
+        raise MeasError(f"no loop named {group}_* for --worst {group}")
+    worst = min(names, key=lambda name: margins[name])
+    return worst, margins[worst]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="meas.loopgain",
@@ -106,13 +134,15 @@ def main(argv=None):
     )
     parser.add_argument("loops", nargs="+", type=parse_loop, metavar="NAME=FILE")
     parser.add_argument(
-        "--worst", action="append", default=[], metavar="GROUP",
-        help="also print pm_GROUP_deg, the least margin of the loops named GROUP_*",
+        "--worst", action="append", default=[], type=parse_group, metavar="GROUP[=NAME,NAME]",
+        help="also print pm_GROUP_deg, the least margin of the loops named, or of every loop named GROUP_*",
     )
     args = parser.parse_args(argv)
 
     margins = {}
     for name, path in args.loops:
+        if name in margins:
+            raise MeasError(f"loop {name} is given twice")
         frequency, loop_gain = loop_gain_from_file(locate(path))
         margin, unity = phase_margin(frequency, loop_gain)
         margins[name] = margin
@@ -120,11 +150,12 @@ def main(argv=None):
         emit(f"ugf_{name}_mhz", unity / 1e6)
 
     # Take the worst of each group
-    for group in args.worst:
-        members = [margin for name, margin in margins.items() if name.startswith(group + "_")]
-        if not members:
-            raise MeasError(f"no loop named {group}_* for --worst {group}")
-        emit(f"pm_{group}_deg", min(members))
+    for group, members in args.worst:
+        if group in margins:
+            raise MeasError(f"--worst {group} would print pm_{group}_deg a second time, rename the loop")
+        worst, margin = worst_margin(margins, group, members)
+        print(f"worst of {group}: {worst}")
+        emit(f"pm_{group}_deg", margin)
 
 
 if __name__ == "__main__":

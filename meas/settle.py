@@ -26,16 +26,22 @@ def _window(t, v, start, stop):
     return t, v
 
 
-def settling_time(t, v, start, tolerance=1e-3, final=None, stop=None):
+def settling_time(t, v, start, tolerance=1e-3, final=None, stop=None, expected=None, initial=None):
     """Return the time after `start` from which |v - final| stays within tolerance.
 
     final defaults to the last value. The band is entered for the last
-    time, so a ringing waveform counts from its last excursion.
+    time, so a ringing waveform counts from its last excursion. With
+    `expected`, the step from v(initial) to final, initial defaulting to
+    start, must match it within 1 %.
     """
     if not tolerance > 0:
         raise MeasError(f"tolerance is {tolerance:g}, must be positive")
+    if expected is not None:
+        level = error_at(t, v, start if initial is None else initial, final=0.0)
     t, v = _window(t, v, start, stop)
     final = float(v[-1]) if final is None else float(final)
+    if expected is not None:
+        check_step(level, final, expected)
 
     # Find the last sample outside the band
     error = v - final
@@ -52,6 +58,16 @@ def settling_time(t, v, start, tolerance=1e-3, final=None, stop=None):
     fraction = (v[last] - edge) / (v[last] - v[last + 1])
     entry = t[last] + fraction * (t[last + 1] - t[last])
     return float(max(entry, start) - start)
+
+
+def check_step(initial, final, expected, share=0.01):
+    """Fail unless final - initial lies within `share` of the expected step."""
+    if expected == 0:
+        raise MeasError("expected step is zero, no settling time can be taken")
+    step = final - initial
+    if abs(step - expected) > share * abs(expected):
+        raise MeasError(f"step is {step * 1e3:.4g} mV against {expected * 1e3:.4g} mV expected, "
+                        f"off by more than {share:.0%}, so it gives no settling time")
 
 
 def error_at(t, v, instant, final=None, stop=None):
@@ -73,19 +89,50 @@ def parse_sample(text):
         raise argparse.ArgumentTypeError(f"{value!r} is not a time") from None
 
 
-def read_windows(path):
-    """Read a table of settling windows: name, file, start, stop, tolerance (s, s, V)."""
-    columns = read_columns(path, ["start", "stop", "tolerance"], text=["name", "file"])
-    windows = []
-    for k in range(len(columns["name"])):
-        name = columns["name"][k]
+def _names(path, columns):
+    for name in columns["name"]:
         if not name.isidentifier():
-            raise MeasError(f"{path}: window name {name!r} is not an identifier")
+            raise MeasError(f"{path}: name {name!r} is not an identifier")
+    if not columns["name"]:
+        raise MeasError(f"{path}: no row")
+    return columns["name"]
+
+
+def read_windows(path):
+    """Read a table of settling windows: name, file, start, stop, tolerance (s, s, V).
+
+    Optional columns: expected, the step (V), and initial, the instant of
+    the level that the step starts from (s, default start).
+    """
+    columns = read_columns(path, ["start", "stop", "tolerance"], text=["name", "file"],
+                           optional=["expected", "initial"])
+    windows = []
+    for k, name in enumerate(_names(path, columns)):
+        expected = float(columns["expected"][k]) if "expected" in columns else None
+        initial = float(columns["initial"][k]) if "initial" in columns else None
         windows.append((name, columns["file"][k], float(columns["start"][k]), float(columns["stop"][k]),
-                        float(columns["tolerance"][k])))
-    if not windows:
-        raise MeasError(f"{path}: no window")
+                        float(columns["tolerance"][k]), expected, initial))
     return windows
+
+
+def read_samples(path):
+    """Read a table of sampling instants: name, file, instant, reference (s)."""
+    columns = read_columns(path, ["instant", "reference"], text=["name", "file"])
+    return [(name, columns["file"][k], float(columns["instant"][k]), float(columns["reference"][k]))
+            for k, name in enumerate(_names(path, columns))]
+
+
+def read_lags(path):
+    """Read a table of delays: name, lag (s)."""
+    columns = read_columns(path, ["lag"], text=["name"])
+    return [(name, float(columns["lag"][k])) for k, name in enumerate(_names(path, columns))]
+
+
+def worst(values, key=abs):
+    """Return the value of the largest key, the first one on a tie."""
+    if not values:
+        raise MeasError("no value to choose from")
+    return max(values, key=key)
 
 
 def differential(path):
@@ -95,6 +142,43 @@ def differential(path):
     if len(vectors) == 2:
         return t, vectors[0] - vectors[1]
     raise MeasError(f"{path}: {len(vectors)} vectors in the file, expected 1 or 2")
+
+
+def tables(windows, samples, lags):
+    waves = {}
+
+    def wave(file):
+        if file not in waves:
+            waves[file] = differential(locate(file))
+        return waves[file]
+
+    # Settle every window, the figure is the slowest
+    if windows:
+        times = []
+        for name, file, start, stop, tolerance, expected, initial in read_windows(locate(windows)):
+            t, v = wave(file)
+            settle = settling_time(t, v, start, tolerance, None, stop, expected, initial)
+            emit(f"settle_{name}_ns", settle * 1e9)
+            times.append(settle)
+        emit("settle_ns", worst(times, key=float) * 1e9)
+
+    # Compare each sample with its reference, the figure is the largest magnitude
+    if samples:
+        errors = []
+        for name, file, instant, reference in read_samples(locate(samples)):
+            t, v = wave(file)
+            error = error_at(t, v, instant, final=error_at(t, v, reference, final=0.0))
+            emit(f"error_{name}_mv", error * 1e3)
+            errors.append(error)
+        emit("edge_error_mv", abs(worst(errors)) * 1e3)
+
+    # Take the longest delay
+    if lags:
+        delays = []
+        for name, lag in read_lags(locate(lags)):
+            emit(f"lag_{name}_ns", lag * 1e9)
+            delays.append(lag)
+        emit("far_lag_ns", worst(delays, key=float) * 1e9)
 
 
 def main(argv=None):
@@ -114,20 +198,22 @@ def main(argv=None):
     )
     parser.add_argument(
         "--windows",
-        help="table of windows (name, file, start, stop, tolerance), each settled to the value at its stop; "
-        "prints settle_NAME_ns for each and settle_ns, the longest",
+        help="table of windows (name, file, start, stop, tolerance, optional expected step), each settled "
+        "to the value at its stop; prints settle_NAME_ns for each and settle_ns, the longest",
+    )
+    parser.add_argument(
+        "--samples",
+        help="table of sampling instants (name, file, instant, reference); prints error_NAME_mv, "
+        "v(instant) - v(reference), for each and edge_error_mv, the largest in magnitude",
+    )
+    parser.add_argument(
+        "--lags",
+        help="table of delays (name, lag); prints lag_NAME_ns for each and far_lag_ns, the longest",
     )
     args = parser.parse_args(argv)
 
-    # Settle every window of a table, the figure is the slowest
-    if args.windows:
-        worst = None
-        for name, file, start, stop, tolerance in read_windows(locate(args.windows)):
-            t, v = differential(locate(file))
-            settle = settling_time(t, v, start, tolerance, None, stop)
-            emit(f"settle_{name}_ns", settle * 1e9)
-            worst = settle if worst is None else max(worst, settle)
-        emit("settle_ns", worst * 1e9)
+    if args.windows or args.samples or args.lags:
+        tables(args.windows, args.samples, args.lags)
         return
 
     if args.start is None:

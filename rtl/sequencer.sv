@@ -163,9 +163,11 @@ module sequencer (
   end
 
   // Register every output
+  // Reset holds every pixel row in reset, so that each row's first read integrates from a reset
+  // and not from the level that the pixels reach while VDDA rises.
   always_ff @(posedge MCLK or negedge reset_n)
     if (!reset_n) begin
-      RST     <= '0;
+      RST     <= '1;
       ROW     <= '0;
       SHS     <= 1'b0;
       SHR     <= 1'b0;

@@ -27,7 +27,7 @@ def test_garbled_schedule_fails(text):
 
 def test_corners_follow_analog_lines_only():
     args = argparse.Namespace(supply_ns=10.0, supply_step=5.0, latch_window=(0.0, 0.0), latch_step=1.0,
-                              reset_ns=100, driver_step=1.0, stop_ns=5000.0)
+                              reset_ns=100, driver_step=1.0, stop_ns=5000.0, overload=[])
     times = breakpoints.corners([(1000.0, "p2"), (3000.0, "strobe")], args)
     assert {1000.0, 1001.0, 1010.0, 1012.5, 1027.5, 1040.0} <= set(times)
     assert 1011.0 not in times and 1041.0 not in times
@@ -46,3 +46,11 @@ def test_committed_include_is_current(include, tmp_path):
     print(f"regenerating {include.name}")
     assert breakpoints.main([str(fresh)] + arguments[1:]) == 0
     assert fresh.read_text().splitlines()[2:] == lines[2:]
+
+
+def test_overload_window_is_dense():
+    args = argparse.Namespace(supply_ns=10.0, supply_step=5.0, latch_window=(0.0, 0.0), latch_step=1.0,
+                              reset_ns=100, driver_step=1.0, stop_ns=5000.0, overload=[(2000.0, 2100.0)])
+    times = set(breakpoints.corners([(1000.0, "p2")], args))
+    assert {2000.0, 2001.0, 2050.0, 2100.0} <= times
+    assert 2101.0 not in times

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import NGSPICE, copy_case, figures
 from meas.data import MeasError, read_complex
-from meas.loopgain import loop_gain_from_file, main, phase_margin, tian
+from meas.loopgain import loop_gain_from_file, main, phase_margin, tian, worst_margin
 
 A0, F1, F2 = 1000.0, 1e4, 2e7
 
@@ -146,3 +146,67 @@ def test_tian_on_ngspice(cases, tmp_path):
     margin, measured_unity = phase_margin(frequency, loop)
     assert measured_unity == pytest.approx(unity, rel=2e-3)
     assert margin == pytest.approx(180 + phase, abs=0.1)
+
+
+def write_two_pole(path, second_pole):
+    """Write T of the two-pole loop with its second pole at second_pole, and return its margin."""
+    f = np.logspace(3, 9, 121)
+    s = 1j * f
+    loop = A0 / ((1 + s / F1) * (1 + s / second_pole))
+    np.savetxt(path, np.column_stack([f, loop.real, loop.imag]))
+    margin, _ = phase_margin(f, loop)
+    return margin
+
+
+def test_worst_margin_in_both_orders():
+    for margins in ({"pga_column": 70.0, "pga_idle": 60.0}, {"pga_idle": 60.0, "pga_column": 70.0}):
+        assert worst_margin(margins, "pga", ("pga_column", "pga_idle")) == ("pga_idle", 60.0)
+        assert worst_margin(margins, "pga", ("pga_idle", "pga_column")) == ("pga_idle", 60.0)
+        assert worst_margin(margins, "pga") == ("pga_idle", 60.0)
+    for margins in ({"pga_column": 60.0, "pga_idle": 70.0}, {"pga_idle": 70.0, "pga_column": 60.0}):
+        assert worst_margin(margins, "pga", ("pga_column", "pga_idle")) == ("pga_column", 60.0)
+        assert worst_margin(margins, "pga") == ("pga_column", 60.0)
+
+
+def test_worst_margin_keeps_to_its_members():
+    margins = {"pga_column": 70.0, "pga_idle": 65.0, "pga_reset": 50.0}
+    assert worst_margin(margins, "pga", ("pga_column", "pga_idle")) == ("pga_idle", 65.0)
+    assert worst_margin(margins, "pga") == ("pga_reset", 50.0)
+    with pytest.raises(MeasError, match="no loop named pga_track"):
+        worst_margin(margins, "pga", ("pga_column", "pga_track"))
+    with pytest.raises(MeasError, match="sha"):
+        worst_margin(margins, "sha")
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_cli_worst_groups(run_folder, capsys, low_first):
+    # The faster second pole gives the larger margin
+    names = ("sha_amplify", "sha_track") if low_first else ("sha_track", "sha_amplify")
+    low = write_two_pole(run_folder / f"loop_{names[0]}.txt", 1e7)
+    high = write_two_pole(run_folder / f"loop_{names[1]}.txt", 4e7)
+    write_two_pole(run_folder / "loop_cmfb_a.txt", 2e7)
+    cmfb_low = write_two_pole(run_folder / "loop_cmfb_b.txt", 1.5e7)
+    assert low < high - 10
+    print(f"margins {low:.1f} and {high:.1f} deg")
+    main([f"{name}=loop_{name}.txt" for name in reversed(names)]
+         + ["cmfb_a=loop_cmfb_a.txt", "cmfb_b=loop_cmfb_b.txt", "--worst", "sha=sha_amplify,sha_track", "--worst", "cmfb"])
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert found["pm_sha_deg"] == pytest.approx(low, abs=1e-3)
+    assert found[f"pm_{names[0]}_deg"] == pytest.approx(low, abs=1e-3)
+    assert found["pm_cmfb_deg"] == pytest.approx(cmfb_low, abs=1e-3)
+    assert f"worst of sha: {names[0]}" in output
+
+
+def test_cli_worst_group_named_like_a_loop(run_folder):
+    write_two_pole(run_folder / "loop_a.txt", 2e7)
+    with pytest.raises(MeasError, match="second time"):
+        main(["pga=loop_a.txt", "pga_idle=loop_a.txt", "--worst", "pga=pga,pga_idle"])
+    with pytest.raises(MeasError, match="twice"):
+        main(["pga_a=loop_a.txt", "pga_a=loop_a.txt"])
+
+
+def test_cli_worst_garbled(tmp_path, meas_tool):
+    write_two_pole(tmp_path / "loop_a.txt", 2e7)
+    result = meas_tool("loopgain", "pga_a=loop_a.txt", "--worst", "pga=pga_a,", folder=tmp_path)
+    assert result.returncode != 0 and "pm_pga_deg" not in result.stdout

@@ -121,6 +121,10 @@ def corners(edges, args):
     # End a step at each Icarus event, so that no output appears inside a step already taken
     times.update(time - COSIM_DELAY for time, _ in edges)
 
+    # Densely where a read drives the PGA and SHA into their rails and back
+    for start, stop in args.overload:
+        times.update(comb(start, stop, args.latch_step))
+
     # Follow each analog line through its drive chain
     for time, pin in edges:
         if pin in DIGITAL_ONLY:
@@ -163,6 +167,8 @@ def main(argv=None):
                         help="part of the supply ramp where the latches settle, START:STOP in ns")
     parser.add_argument("--latch-step", type=float, default=1.0, help="corner spacing through the latch window, ns")
     parser.add_argument("--driver-step", type=float, default=1.0, help="corner spacing through a driver chain, ns")
+    parser.add_argument("--overload", type=window, action="append", default=[],
+                        help="a period whose read overloads the PGA, START:STOP in ns, corners at the latch step")
     args = parser.parse_args(argv)
 
     edges = sequencer_edges(args, ROOT / "build" / "breakpoints")

@@ -12,11 +12,12 @@ import sys
 TICK = 12.5e-9
 COLUMNS = 4                       # real columns of the bench
 ROWS = 4
-# Lines after reset as (pixel row, COLUMNS): the idle line settles the common-mode loops, the
-# three lines of no column reset rows 1 to 3, so that every read integrates from a reset in a dump
-# and not from power-up, and five lines read rows 0 to 3 and row 0 again
-LINES = [(0, 4), (1, 0), (2, 0), (3, 0), (0, 4), (1, 4), (2, 4), (3, 4), (0, 4)]
-FIRST_READ = 4
+# Lines after reset as (pixel row, COLUMNS): the idle line settles the common-mode loops, which
+# refresh only in P2 and leave a third of their error each period, so it runs 16 columns (on the
+# sensor it runs 512). Five lines then read rows 1 to 3, row 0 and row 1 again. The sequencer holds
+# every row in reset until it starts, so the first read of a row integrates from that reset.
+LINES = [(0, 16), (1, 4), (2, 4), (3, 4), (0, 4), (1, 4)]
+FIRST_READ = 1
 START = 3.04e-6                   # first line, after the bench reset at 3 us and its synchroniser
 SIGNAL_END = 202 * TICK           # SHS falls
 RESET_END = 283 * TICK            # RST falls
@@ -25,9 +26,9 @@ CHANGE = 245 * TICK               # light changes inside RST, where the reset ov
 PIXEL_CAP = 5.2e-12               # photodiode and follower gate at 2.5 V reverse
 FOLLOWER_GAIN = 0.85
 RESPONSIVITY = 8100e-12 * 1.54e3  # A per W/cm^2, photodiode modelling reference, Table 1
-OVEREXPOSED = (4, 1)              # read line and column under the direct beam
+OVEREXPOSED = (1, 1)              # read line and column under the direct beam
 OVEREXPOSED_CURRENT = 5e-6
-DARK = (5, 0)                     # read at zero light
+DARK = (3, 0)                     # read at zero light
 TOP_SWING = 0.48                  # column swing of the brightest in-range read, V
 
 
@@ -66,7 +67,7 @@ def previous_reset(index):
     """End of the last reset of this line's row before the line."""
     earlier = [k for k in range(index) if row_of(k) == row_of(index)]
     if not earlier:
-        raise ValueError(f"line {index} reads row {row_of(index)} before any reset of it")
+        return START
     return row_start(earlier[-1]) + RESET_END
 
 

@@ -25,11 +25,14 @@ module reset_tb;
   bit [BITS-1:0] flagged = '0;
   int            messages = 0;
 
-  // Flag unknown bits, and in reset also bits that are not 0
+  // Outputs held in reset: every pixel row in reset, all else low
+  localparam bit [BITS-1:0] HELD = {4'b1111, {(BITS - 4){1'b0}}};
+
+  // Flag unknown bits, and in reset also bits that differ from the held value
   task automatic check(string when, bit held);
     bit [BITS-1:0] bad;
     for (int i = 0; i < BITS; i++)
-      bad[i] = $isunknown(outputs[i]) || held && outputs[i] !== 1'b0;
+      bad[i] = $isunknown(outputs[i]) || held && outputs[i] !== HELD[i];
     if (bad != '0 && messages < 20) begin
       $display("  FAIL %s: outputs %b", when, outputs);
       messages++;
@@ -114,7 +117,7 @@ module reset_tb;
     repeat (3 * (485 + 20 * 4)) @(posedge MCLK);
     watching = 1'b0;
 
-    $display("reset: %0d output bits unknown or not 0 in reset", $countones(flagged));
+    $display("reset: %0d output bits unknown or away from their held value in reset", $countones(flagged));
     $display("unknown_outputs = %0d", $countones(flagged));
     $finish(0);
   end

@@ -1,0 +1,26 @@
+# Core cell layouts and their drawn checks
+
+.PHONY: layout extracted layout-check
+
+LAYOUT_CELLS := gain_array cmfb_sc ota_fc
+
+# Draw the cells from the kit's PCells; needs gdstk and klayout in $(PYTHON)
+layout:
+	KLAYOUT_PATH=$${KLAYOUT_PATH:-$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout} $(PYTHON) layout/draw.py
+
+# Magic's extraction of each cell, its parallel fingers merged for the slice benches
+extracted: layout
+	@for cell in $(LAYOUT_CELLS); do \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit $$?; \
+		$(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit $$?; \
+	done
+
+# DRC, LVS, extraction and the cell's own row, one configuration a cell
+layout-check: extracted
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "== signoff run signoff/$$cell.toml"; \
+		$(SIGNOFF) run signoff/$$cell.toml || exit $$?; \
+	done
+
+# Every configuration reads the GDS and the merged extractions
+signoff: extracted

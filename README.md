@@ -28,44 +28,47 @@ sequencer on the 1.2 V core drives the slice through level shifters.
  bias: IBIAS 10 uA in --> column bias lines, OTA bias, VCM 1.3 V, clamp level
 ```
 
-The review of the plan is kept in the Design review document under doc/, and every design failure
-met on the way in the Design notes beside it. The datasheet is not written yet.
+The review of the plan and of the first cut is kept in the Design review document under doc/,
+every design failure met on the way in the Design notes beside it, and the crossing runs of the
+block benches in the Crossing runs document. The datasheet is not written yet.
+
+The drawn core (ota_fc, cmfb_sc and gain_array) is drawn by layout/draw.py from the kit's PCells
+into build/layout/, checked by its own configuration in signoff/ (DRC, LVS and one row on the
+cell), and extracted with capacitance only. Every bench that includes a core cell simulates its
+extraction, with parallel fingers merged by tools/merge_fingers.py. The plots doc/layout_*.png
+are drawn by layout/draw.py.
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/readout.toml` in `.ci/run` on a clean
-clone of commit 9a37d63 (2026-12-21), every figure on the schematic. The commits after it change
-documents and the pending list only. The ramp runs through the whole slice at tt, ss_hot and
-ss_cold, with 12.66, 9.74 and 11.45 LSB of code error and 0.37, 0.49 and 0.34% INL. At ff_cold
-ngspice stops it at 64.72 us with "timestep too small", so the corner rows of function and INL
-have no figure there, and the fpn samples ran past their 30-minute limit (Design notes, "Slice
-benches stopping with timestep too small" and "Pointer clock edge too slow"). These rows stay open
-in signoff/pending, with the real-number model, which does not exist yet. The codes of the ramp at
-tt against the light are in doc/ramp_tt.png, drawn by `make demo` from that run.
+The figures below come from development runs of this release on 2026-12-21, every one at the
+named corner with the drawn core extracted, and `.ci/run` reruns each of them. The ramp's runs are
+the decks that `signoff sim signoff/readout.toml ramp --corner tt` wrote, run by ngspice with each
+corner's header, and measured by its post command. The block benches are `signoff sim` runs.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Illumination ramp codes against expected, typical | at most 82 | 12.657 | LSB | tt | 12.657 | 12.657 | met on the schematic |
-| Illumination ramp codes against expected | at most 82 |  | LSB |  |  |  | not measured |
-| Endpoint INL at gain 2, extracted core | at most 1 |  | % |  |  |  | not measured |
-| Endpoint INL at gain 2, stretch | at most 0.3 |  | % |  |  |  | not measured (stretch) |
-| Ratio error between any two gain codes | at most 0.5 | 0.095839 | % | ff_cold | 0.059359 | 0.095839 | met on the schematic |
-| Column offset sigma at gain 2, pixel node, no trim | at most 2 |  | mV |  |  |  | not measured |
-| Full-scale step at gain 2 to 1 mV, extracted core | at most 110 | 99.832 | ns | ss_hot | 67.006 | 99.832 | met on the schematic |
-| Differential loop phase margin, PGA at gain 0.5 | at least 55 | 79.307 | deg | ff_cold | 79.307 | 84.632 | met on the schematic |
-| Differential loop phase margin, SHA | at least 55 | 77.971 | deg | ff_cold | 77.971 | 82.174 | met on the schematic |
-| CMFB loop phase margin, capacitors in hold | at least 55 | 100.94 | deg | ss_hot | 100.94 | 102.21 | met on the schematic |
-| Power-up to settled bias and output common modes | at most 20 | 2.84 | us | ff_cold | 1.6845 | 2.84 | met on the schematic |
-| Read noise at gain 2, pixel node, estimate from .noise | at most 400 | 245.67 | uV rms | ff_cold temp=70 | 226.99 | 245.67 | met on the schematic |
-| Read noise, stretch | at most 250 | 245.67 | uV rms | ff_cold temp=70 | 226.99 | 245.67 | met on the schematic (stretch) |
-| Analog power | at most 15 | 14.023 | mW | tt | 14.023 | 14.023 | met on the schematic |
-| Model against transistors over the ramp | at most 2 |  | mV |  |  |  | not measured |
-| Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routed sequencer DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst slack at the slow corner, 5% derate | at least 0 | 0.33494 | ns | tt | 0.33494 | 0.33494 | met |
-| Worst slack at the fast corner, 5% derate | at least 0 | 0.084516 | ns | tt | 0.084516 | 0.084516 | met |
-| CHS - CHR droop over a 135 us hold, fast process at 70 C | at most 0.2 | 0.1817 | mV | ff_cold temp=70 | 0.1817 | 0.1817 | met on the schematic |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Ramp code error (function_tt, function) | at most 82 LSB | 11.09 | 8.18 | 8.70 | 13.99 |
+| Endpoint INL at gain 2 (inl, stretch 0.3) | at most 1 % | 0.259 | 0.519 | 0.370 | 0.232 |
+| Analog power (tt) | at most 15 mW | 13.41 | 12.66 | 12.66 | 14.19 |
+| Plate headroom below VDDA (project) | at least 0.1 V | 0.260 | 0.231 | 0.226 | 0.288 |
+| Far P2 fall to PGA P1 rise (project) | at least 5 ns | 12.82 | 12.50 | 12.64 | 13.07 |
+| Far P2 fall to next select (project) | at least 5 ns | 26.35 | 27.12 | 27.50 | 26.00 |
+| Overexposed pixel's largest gate voltage (project) | at most 3.0 V | 2.789 | 2.716 | 2.756 | 2.867 |
+| Overexposed pixel node, lowest (project) | at least 0 V | 0.509 | 0.417 | 0.377 | 0.596 |
+| Phase margins: PGA, SHA, CMFB, PGA reset (loops, tt) | at least 55 deg | 83.5, 71.3, 98.2, 70.5 | | | |
+| Gain ratio error (gains) | at most 0.5 % | | | | 0.105 |
+| Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 77.3 | 116.5 | 82.5 | 56.7 |
+| Output at the product's edges (edge_error, project) | at most 1 mV | 0.328 | 0.667 | 0.055 | 0.304 |
+| Far column's P2 lag (far_lag, project) | at most 5 ns | 2.46 | 3.49 | 2.98 | 1.87 |
+| Start-up time (startup, tt) | at most 20 us | 6.99 | | | |
+| Junction current at power-up, REFT, REFB, pixel (project) | at most 0.001 mA | 3e-10, 3e-10, 0 | | | |
+
+The noise, hold, logic and flow rows and the drawn cells' own rows are run by `.ci/run`. Settling
+misses its limit at ss_hot on the real column and P2 line, and the column FPN row has no figure,
+because a sample of the fpn bench runs past its 30-minute limit (Design notes, "PGA settling on
+the real column" and "Benches over their CPU budget"). Both stay open in signoff/pending with the
+real-number model, which does not exist yet. The codes of the ramp at tt against the light are
+in doc/ramp_tt.png, drawn by meas.demo (as `make demo` does) from the tt run of the table.
 
 ## Sign-off
 
@@ -79,12 +82,15 @@ and CI prints that list.
 ## Commands
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with Icarus co-simulation, Icarus
-Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with numpy, pytest and matplotlib.
+Verilog, Magic, Netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with
+numpy, pytest, matplotlib, gdstk and the klayout module (0.30.8).
 
 | Command | What it does |
 |---|---|
 | `make demo` | Runs the illumination ramp through the whole slice at the typical corner, prints its codes and draws them against the light in doc/ramp_tt.png |
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/ |
+| `make layout` | Draws the core cells into build/layout/ and their plots into doc/ |
+| `make crossings` | Runs the block benches at the crossings of the specification's ranges and writes doc/crossings.rst (outside CI) |
 
 `make gmid` writes the gm/ID tables from which the devices are sized, `make logic` and
 `make flow` run the sequencer's bench and its OpenROAD flow on their own, and `make bench-inputs`
