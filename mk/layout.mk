@@ -11,7 +11,7 @@ layout:
 # Magic's extraction of each cell, its parallel fingers merged for the slice benches
 extracted: layout
 	@for cell in $(LAYOUT_CELLS); do \
-		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit $$?; \
+		$(SIGNOFF) extract layout/extract.toml $$cell || exit $$?; \
 		$(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit $$?; \
 	done
 
