@@ -1,6 +1,6 @@
 # Core cell layouts and their drawn checks
 
-.PHONY: layout extracted layout-check
+.PHONY: layout extracted
 
 LAYOUT_CELLS := gain_array cmfb_sc ota_fc
 
@@ -13,13 +13,6 @@ extracted: layout
 	@for cell in $(LAYOUT_CELLS); do \
 		$(SIGNOFF) extract layout/extract.toml $$cell || exit $$?; \
 		$(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit $$?; \
-	done
-
-# DRC, LVS, extraction and the cell's own row, one configuration a cell
-layout-check: extracted
-	@for cell in $(LAYOUT_CELLS); do \
-		echo "== signoff run signoff/$$cell.toml"; \
-		$(SIGNOFF) run signoff/$$cell.toml || exit $$?; \
 	done
 
 # Every configuration reads the GDS and the merged extractions
