@@ -31,27 +31,34 @@ vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
 * sequencer: reset released at 3 us, gain code 3 (gain 2)
-* Row 0 is the idle first line after reset and runs eight columns, so that the common-mode loops
-* settle before the first read. Row 1 is read dark over all sixteen columns, and row 2 is lit and
-* runs two columns, which is enough for the gain. Both integrate from the reset that the sequencer
-* holds until it starts. The sequencer takes COLUMNS at the start of each
-* row, so the count changes in the middle of the row before. benches/fpn_breaks.inc follows these
-* inputs and the stop time, so regenerate it with tools/breakpoints.py after a change.
+* Row 0 is the idle first line after reset and runs one column. From 2 us, after the supply ramp,
+* until 40 ns before the end of its dump the bench holds each common-mode sense node where the
+* refresh leaves it (CMREF plus the output common mode less VCM), so the common-mode loops start
+* close to their level instead of from the power-up; a common-mode residue is common to every
+* column and leaves the sigma alone. Row 1 is then read over seventeen columns: sixteen dark for
+* the sigma, and column 16 lit for the gain from the pixel node to the output, so that no second
+* read line is needed. Row 1 integrates from the reset that the sequencer holds until it starts.
+* The sequencer takes COLUMNS at the start of each row, so the count changes in the middle of the
+* row before. benches/fpn_breaks.inc follows these inputs and the stop time, so regenerate it with
+* tools/breakpoints.py after a change.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
 rrstn rstn_s rstn 100
 vhi hi 0 pwl(0 0 1u {vddd})
 vlo lo 0 0
-vcol4 col4 0 pwl(0 0 6u 0 6.01u {vddd} 16u {vddd} 16.01u 0)
-vcol3 col3 0 pwl(0 0 1u {vddd} 6u {vddd} 6.01u 0)
-vcol1 col1 0 pwl(0 0 16u 0 16.01u {vddd})
-xseq vddd 0 rstn hi hi lo lo lo lo lo col4 col3 lo col1 lo
+vcol4 col4 0 pwl(0 0 6u 0 6.01u {vddd})
+vcol0 col0 0 pwl(0 0 1u {vddd})
+xseq vddd 0 rstn hi hi lo lo lo lo lo col4 lo lo lo col0
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
+vinit init 0 pwl(0 0 2u 0 2.02u 1 9.04u 1 9.06u 0)
+bpinit 0 xslice.xpga.cmc i = v(init)*(v(xslice.xpga.cmref) + (v(xslice.pgap) + v(xslice.pgan))/2 - v(xslice.vcm) - v(xslice.xpga.cmc))/100k
+bsinit 0 xslice.xsha.cmc i = v(init)*(v(xslice.xsha.cmref) + (v(outp) + v(outn))/2 - v(xslice.vcm) - v(xslice.xsha.cmc))/100k
 
-* light on row 2 only, for the gain from the pixel node to the output: about 0.2 V at the column
+* light on column 16 of row 1 only, for the gain from the pixel node to the output: about 0.2 V at
+* the column
 vlight light_gain 0 4.2e-3
 
-* slice with column 0, then columns 1 to 15 and the replica
+* slice with column 0, then columns 1 to 16 and the replica
 xslice vdda 0 vddd vrst ibias reft refb pd0_3 pd0_2 pd0_1 pd0_0 outp outn
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
@@ -66,6 +73,8 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 * level shifters), so the slice benches run at 1e-3. 1 fF from every node to ground (cshunt) let the
 * run through sequencer edges where it otherwise stopped with "timestep too small"; every node
 * already holds several fF.
+* The default solver stays: KLU took about a sixth off the run, but with it an fpn sample stopped
+* with "timestep too small" in the supply ramp (0.89 us).
 .option reltol=1e-3 cshunt=1e-15
 
 .control
@@ -73,14 +82,14 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 * A trtol of 30 let a step flip the pointer flip-flop of column 0 at ff_cold, 12 ns after COL_CLK
 * fell, with no edge on its clock or reset.
 set xtrtol=7
-save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
-+ v(pd0_1) v(pd0_2) v(pd1_1) v(pd1_2) v(pd2_1) v(pd2_2) v(pd3_1) v(pd3_2) v(pd4_1) v(pd4_2) v(pd5_1) v(pd5_2) v(pd6_1) v(pd6_2) v(pd7_1) v(pd7_2) v(pd8_1) v(pd8_2) v(pd9_1) v(pd9_2) v(pd10_1) v(pd10_2) v(pd11_1) v(pd11_2) v(pd12_1) v(pd12_2) v(pd13_1) v(pd13_2) v(pd14_1) v(pd14_2) v(pd15_1) v(pd15_2)
+save v(strobe) v(rowid1) v(rowid0) v(colid4) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr) v(smp_p) v(smp_n)
++ v(pd0_1) v(pd1_1) v(pd2_1) v(pd3_1) v(pd4_1) v(pd5_1) v(pd6_1) v(pd7_1) v(pd8_1) v(pd9_1) v(pd10_1) v(pd11_1) v(pd12_1) v(pd13_1) v(pd14_1) v(pd15_1) v(pd16_1)
 * The largest step is 50 ns, so the quiet dump takes few points; the breakpoint source ends a
 * step at every sequencer event and shortens it through every drive chain.
-tran 10n 28.4u 0 50n uic
+tran 10n 20.05u 0 50n uic
 set wr_singlescale
-wrdata fpn_wave.txt v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr)
-+ v(smp_p)-v(smp_n) v(pd0_1) v(pd0_2) v(pd1_1) v(pd1_2) v(pd2_1) v(pd2_2) v(pd3_1) v(pd3_2) v(pd4_1) v(pd4_2) v(pd5_1) v(pd5_2) v(pd6_1) v(pd6_2) v(pd7_1) v(pd7_2) v(pd8_1) v(pd8_2) v(pd9_1) v(pd9_2) v(pd10_1) v(pd10_2) v(pd11_1) v(pd11_2) v(pd12_1) v(pd12_2) v(pd13_1) v(pd13_2) v(pd14_1) v(pd14_2) v(pd15_1) v(pd15_2)
+wrdata fpn_wave.txt v(strobe) v(rowid1) v(rowid0) v(colid4) v(colid3) v(colid2) v(colid1) v(colid0) v(shs) v(shr)
++ v(smp_p)-v(smp_n) v(pd0_1) v(pd1_1) v(pd2_1) v(pd3_1) v(pd4_1) v(pd5_1) v(pd6_1) v(pd7_1) v(pd8_1) v(pd9_1) v(pd10_1) v(pd11_1) v(pd12_1) v(pd13_1) v(pd14_1) v(pd15_1) v(pd16_1)
 rusage all
 .endc
 .end

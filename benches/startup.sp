@@ -13,14 +13,15 @@ vddd vddd_s 0 pwl(0 0 5u {vddd})
 rddd vddd_s vddd 1
 
 * references in the datasheet's order at its limit: each follows VDDA + 0.3 V until it reaches its
-* level, through its source resistance
-brst vrst_s 0 v = min({vrst}, v(vdda_s) + 0.3)
+* level, through its source resistance; below 0.3 V of VDDA it follows twice VDDA, so that every
+* source starts from 0 V with the circuit unpowered
+brst vrst_s 0 v = min({vrst}, v(vdda_s) + min(0.3, v(vdda_s)))
 vrst vrst_s vrst_m 0
 rrst vrst_m vrst 10
-breft reft_s 0 v = min({reft}, v(vdda_s) + 0.3)
+breft reft_s 0 v = min({reft}, v(vdda_s) + min(0.3, v(vdda_s)))
 vreft reft_s reft_m 0
 rreft reft_m reft 50
-brefb refb_s 0 v = min({refb}, v(vdda_s) + 0.3)
+brefb refb_s 0 v = min({refb}, v(vdda_s) + min(0.3, v(vdda_s)))
 vrefb refb_s refb_m 0
 rrefb refb_m refb 50
 ibias 0 ibias {ibias}
@@ -83,10 +84,12 @@ xmon colm hi vbn vbc 0 column_bias
 set wr_singlescale
 set wr_vecnames
 
-* run 40 us, saving only what meas.startup reads
+* run 40 us, saving only what meas.startup reads; every source is 0 V at the start, so the
+* unpowered state (every node at 0 V, uic) is the true initial condition and no operating point is
+* sought (at 0 V supplies the kit's models gave none, and ngspice's transient fallback hung at ss_hot)
 save v(vdda) v(u1) v(u2) v(pgap) v(pgan) v(outp) v(outn) i(vibp) i(vibs) i(vimon) i(vrst) i(vreft) i(vrefb)
 + @n.xsha.xrspp.nsg13_hv_pmos[ijs] @n.xsha.xrsnp.nsg13_hv_pmos[ijs] @n.xcol.xpix0.xmrst.nsg13_hv_pmos[ijd]
-tran 25n 40u
+tran 25n 40u uic
 
 * write the waveforms for meas.startup
 * p+ to n-well junctions: REFT and REFB into the SHA's PMOS switches (wells on VDDA), and a pixel

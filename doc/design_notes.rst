@@ -136,8 +136,28 @@ Reference current at power-up
 With REFT present from t = 0 and VDDA ramping, REFT forward-biases the n-well of the SHA's PMOS
 reference switch until VDDA passes about 1.1 V: 3 to 4 mA peak from REFT (startup, every corner).
 The pixel reset junction stays off because its well is on VRST. The architecture keeps REFT and
-REFB within VDDA + 0.3 V by sequencing, and the startup bench deliberately breaks that rule to
-print the current.
+REFB within VDDA + 0.3 V by sequencing, and the first cut's startup bench deliberately broke that
+rule to print the current. The bench now keeps each reference within VDDA + 0.3 V, the order the
+datasheet states, and the reft_junction, refb_junction and pixel_junction rows hold the forward
+current of those junctions to 0.001 mA.
+
+Start-up bench hung in the transient operating point
+----------------------------------------------------
+
+With every source at 0 V at t = 0, the kit's models gave no DC operating point at any corner, and
+ngspice fell back to its transient operating point. At tt, ss_cold and ff_cold that converged, but
+at ss_hot it was still running after the bench's 30-minute limit in ``.ci/run`` on a clean clone of
+commit e6a54ad (2026-12-21), so startup, reft_junction, refb_junction and pixel_junction had no
+figure there. Cause: there is nothing to solve, since the unpowered circuit has every node at 0 V,
+but the references were B sources of min(level, VDDA + 0.3 V), which are 0.3 V at t = 0 and so
+ask for an operating point with REFT, REFB and VRST at 0.3 V and the supplies at 0. Fix: each
+reference now follows min(level, VDDA + min(0.3 V, VDDA)), 0 V at t = 0 and still at most
+VDDA + 0.3 V, and the transient starts from the unpowered state (uic) with no operating point.
+``signoff sim signoff/readout.toml startup`` then ran ss_hot in 5.0 minutes (ready 7.28 us, REFT
+junction 1.0e-7 mA) and tt, ss_cold and ff_cold in about 6 minutes each with three at a time
+(ready 6.98, 7.13 and 6.62 us; junction currents 7e-12 to 3e-10 mA). The junction figures are
+printed signed, so that a junction that never conducts prints its reverse leakage instead of a
+zero.
 
 Slice benches stopping with "timestep too small"
 ------------------------------------------------
@@ -312,6 +332,60 @@ stays pending until the bench is fast enough to run in CI.
 The loops bench (67 to 83 s against 30 s) recomputes the operating point of the slice's leaves
 before each of its nine AC runs, about 60% of it in the two real column_sh cells.
 
+Where the slice benches spend their time, and what was changed (development runs, 2026-12-21):
+
+- In the ramp of ``.ci/run`` on commit e6a54ad (tt, 46,364 accepted points), the idle line's 17
+  periods took 13,900 points and each read line about 5,000, some 750 a pixel period; the first
+  microsecond of power-up took 3,748. ngspice spent 78% of the analysis loading the devices
+  (about 10 us a PSP device and iteration) and 18% factoring and solving the matrix.
+- The idle line now runs four columns, like the read lines, and the bench holds each common-mode
+  sense node where the refresh leaves it from 2 us until the end of the idle line's dump, as the
+  settle bench does; the ramp is 46.97 us instead of 49.97 us and 12 idle periods shorter. At
+  ss_hot the PGA's common mode at the first read came to 1.2497 V against 1.2655 V with the 16
+  idle columns, and 1.2553 V at the end of the run in both (ramp, ss_hot, development run).
+- Corners of the breakpoint source 2 ns apart in the drive chains and 5 ns apart later, instead
+  of 1 and 2.5 ns, took a fifth of the ramp's points off (37,179 against 45,725 at ss_cold), but
+  only a tenth of its iterations, and with a window of latch corners extended to 1.1 us a ramp at
+  ss_hot stopped with "timestep too small" at 1.027 us, with KLU and without. The denser corners
+  stay.
+- KLU took the matrix factor time from 268 s to 73 s, about a sixth of the run, but with it an
+  fpn sample stopped in the supply ramp at 0.89 us; the slice benches keep the default solver.
+- The fpn bench reads one row of 17 columns, 16 dark and one lit for the gain, after an idle line
+  of one column, and stops after the last read at 20.05 us instead of 28.4 us (no second read
+  line of lit pixels); see "Column offset on one read line".
+- With these changes the ramp ran through at all four corners in 1,745 to 1,844 s each, seven
+  runs at a time (``signoff sim``, 35,664 to 37,714 accepted points against 44,724 to 47,340
+  before). Its figures moved with the shorter line schedule: code error 10.36, 8.61, 8.81 and
+  13.01 LSB at tt, ss_hot, ss_cold and ff_cold (11.09, 8.18, 8.70, 13.99 before), INL 0.230,
+  0.578, 0.411 and 0.195 % (0.259, 0.519, 0.370, 0.232) and power 13.70, 12.94, 12.94 and
+  14.50 mW (13.41, 12.66, 12.66, 14.19); the mean power is taken from 5 us, and the shorter idle
+  line changes what it averages over. It is still three times its 600 s budget.
+
+Column offset on one read line
+------------------------------
+
+The fpn bench gave no sigma because no sample finished within its limit. Attempts, each at tt with
+the sequencer in Icarus and every column its own instance (2026-12-21):
+
+1. 16 real columns, an idle line of eight columns, a dark read line of 16 and a lit line of two
+   for the gain, 28.4 us: no sample finished within 30 minutes, in ``.ci/run`` on commit e6a54ad
+   or in ``signoff sim`` (previous entry, "Benches over their CPU budget").
+2. One read line of 17 columns, 16 dark for the sigma and column 16 lit for the gain, so that the
+   lit line goes, 21.8 us: sample 1 had not finished after 30 minutes (``signoff sim``, one sample
+   at a time beside four other runs). meas.fpn now takes the gain as the lit column's output less
+   the dark mean over its pixel step less the dark columns' mean step, so the lit column's own
+   offset enters the gain as its share of the step (about 0.25%).
+3. As 2, after an idle line of one column with the common-mode sense nodes held at their level
+   until the end of its dump (as in the ramp), 20.05 us: none of the three samples had finished
+   after 45 minutes (``signoff sim``, three samples at a time, with the four ramps beside them for
+   the first 31 minutes).
+
+The bench holds about 2,000 PSP devices, of which the 17 pointer flip-flops of the kit are a third,
+and each device costs about 10 us an iteration, so a sample needs some 3,000 CPU seconds against
+the architecture's 300. A sample cannot reach 300 s without fewer columns on the bench, which the
+architecture fixes at 16 for the sigma, so column_fpn stays pending with no figure, and the bench
+keeps its 30-minute limit so that CI is not held longer by a run that cannot finish.
+
 Common mode not settled at the first read
 -----------------------------------------
 
@@ -365,4 +439,28 @@ runs at 1e-4. With 500 ns held phases instead of 1 us the figure read 107.1 ns, 
 creeps about 0.37 mV/us through the held P2 at 70 C, so the held reference itself moves. The cause
 of the creep (VCM sagging about 19 mV over the run, or leakage at 70 C) is not found yet, and the
 row stays open in the pending list.
+
+Cause of the creep. Development copies of the settle deck at ss_hot (2026-12-21, the deck of commit
+8a1dfc6 with extra waveforms written) showed the creep as a straight line from 150 ns to the end of
+the held P2, 0.379 mV/us at ss_hot, 0.124 at tt, 0.077 at ff_cold and 0.019 at ss_cold, so it
+grows with temperature as leakage does. The bus itself moved by less than 0.1 uV differentially,
+and VCM fell 1.3 mV/us in the same window. The floating bottom plates of the idle columns sat 47 and
+68 mV below ground, kicked there when SHB and the sample switches open onto floating plate pairs.
+Each idle column's bus switch then has its source below its gate and leaks from the bus into its
+plates, more into the lower plate, and 510 copies of the replica make this a differential current
+of about 0.8 nA into the PGA's summing nodes, which integrates on the 4 pF of feedback at gain 2.
+A DC run of the off switches at ss and 70 C gave well under 1 pA for the PGA's reset gate across
+its full swing, so that gate is not the path.
+
+Attempt 1 (development copy, not a design): the replica's bottom-plate switches held on, so that
+its 510 idle columns keep their plates at ground. The creep fell to 0.017 mV/us and the PGA's part
+of settle_ns to 105.5 ns at ss_hot, inside the 110 ns. The same run read an edge error of 1.33 mV
+on the full-scale sample (0.67 mV with the creep), because the held reference no longer rises by
+the creep: the product period's full-scale transfer ends 0.7 mV higher at the PGA's output than the
+held transfer of the line before, at the same 150 ns into P2, with the same sampled top-plate
+swing. Holding VCM at its share of VDDA through the whole run as well (second copy) left the edge
+error at 1.40 mV, so the drift of VCM is not the cause of that line-to-line difference. A fix in
+the product would keep each idle column's bottom plates on ground until its own transfer, which
+needs a per-column gate on the bottom-plate switches and a change of SHB in the sequencer; it is not
+made yet, and both the settling row at ss_hot and the true size of the edge error there stay open.
 

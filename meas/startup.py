@@ -154,7 +154,8 @@ def main(argv=None):
         "supply reaching --level until every bias current is within --current-band of its final value and "
         "both output common modes within --cm-band, and stay there. The PGA and the currents are sampled "
         "at the end of each P2, the SHA at the end of each P1. Columns peak_NAME print NAME_peak_ma, "
-        "their largest magnitude, and fwd_NAME print NAME_junction_peak_ma, their largest forward current.",
+        "their largest magnitude, and fwd_NAME print NAME_junction_peak_ma, their largest forward current "
+        "(negative where the junction stayed reverse-biased throughout).",
     )
     parser.add_argument("--file", default="startup.txt", help="wrdata file in the run folder (default startup.txt)")
     parser.add_argument("--level", type=float, default=3.0, help="supply level that starts the count (V)")
@@ -176,7 +177,8 @@ def main(argv=None):
         if name.startswith("peak_") and len(name) > 5:
             emit(f"{name[5:]}_peak_ma", float(np.max(np.abs(values))) * 1e3)
         elif name.startswith("fwd_") and len(name) > 4:
-            emit(f"{name[4:]}_junction_peak_ma", max(0.0, float(np.max(values))) * 1e3)
+            # Signed, so that a junction that never conducts prints its reverse leakage, not a zero
+            emit(f"{name[4:]}_junction_peak_ma", float(np.max(values)) * 1e3)
 
 
 if __name__ == "__main__":

@@ -84,7 +84,8 @@ def test_cli(run_folder, capsys):
     assert found["ready_us"] == pytest.approx(EXP_READY_US, abs=0.01)
     assert found["vrst_peak_ma"] == pytest.approx(4.2, abs=1e-6)
     assert found["reft_junction_peak_ma"] == pytest.approx(1.5, abs=1e-6)
-    assert found["pixel_junction_peak_ma"] == 0
+    # a junction held in reverse prints its (negative) leakage, not a clipped zero
+    assert found["pixel_junction_peak_ma"] == pytest.approx(-1e-12, rel=1e-3)
 
 
 def test_cli_missing_file(tmp_path, meas_tool):

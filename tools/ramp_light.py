@@ -12,11 +12,12 @@ import sys
 TICK = 12.5e-9
 COLUMNS = 4                       # real columns of the bench
 ROWS = 4
-# Lines after reset as (pixel row, COLUMNS): the idle line settles the common-mode loops, which
-# refresh only in P2 and leave a third of their error each period, so it runs 16 columns (on the
-# sensor it runs 512). Five lines then read rows 1 to 3, row 0 and row 1 again. The sequencer holds
-# every row in reset until it starts, so the first read of a row integrates from that reset.
-LINES = [(0, 16), (1, 4), (2, 4), (3, 4), (0, 4), (1, 4)]
+# Lines after reset as (pixel row, COLUMNS): the idle line gives the common-mode loops, which refresh
+# only in P2 and leave two thirds of their error each period, five refreshes from the level that the
+# bench sets on their sense nodes until the end of the first dump (on the sensor it runs 512). Five
+# lines then read rows 1 to 3, row 0 and row 1 again. The sequencer holds every row in reset until
+# it starts, so the first read of a row integrates from that reset.
+LINES = [(0, 4), (1, 4), (2, 4), (3, 4), (0, 4), (1, 4)]
 FIRST_READ = 1
 START = 3.04e-6                   # first line, after the bench reset at 3 us and its synchroniser
 SIGNAL_END = 202 * TICK           # SHS falls
