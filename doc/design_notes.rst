@@ -464,3 +464,23 @@ the product would keep each idle column's bottom plates on ground until its own 
 needs a per-column gate on the bottom-plate switches and a change of SHB in the sequencer; it is not
 made yet, and both the settling row at ss_hot and the true size of the edge error there stay open.
 
+Attempt 2, the fix: each column's bottom-plate switches now take SHB, or neither sample line and
+the column not selected (a NOR3 of SHS, SHR and the column's select, a NOR2 with SHB and an
+inverter, twelve near-minimum devices in column_sh). The plates float only while SHB is low and a
+sample line is high (bottom-plate sampling, unchanged) and while the column is selected, so no
+sequencer change is needed; a floating plate pair keeps its charge when its bottom plate is
+grounded again. With the committed deck (``signoff sim signoff/readout.toml settle``, four corners,
+2026-12-21) the creep through the held P2 at ss_hot fell below 0.03 mV over the whole microsecond,
+and settle_ns read 75.5, 104.7, 83.0 and 56.2 ns at tt, ss_hot, ss_cold and ff_cold, so the
+settling row is met at every corner. The edge error read 0.15, 1.37, 0.04 and 0.20 mV: the
+full-scale transfer of the product period still ends 0.71 mV higher at the PGA's output than the
+held transfer of the line before, at 70 C only (about -0.07 mV at tt), and the held reference no
+longer rises by the creep to hide half of it. edge_error is listed as missed at ss_hot with its
+figure. Its cause is not found yet: both transfers see the same sampled swing and the same phase
+timing, and holding VCM fixed did not change it (attempt 1). The hold droop at ff and 70 C read
+0.034 mV. The ramp ran through at all four corners with the gate (``signoff sim``, 1,791 to
+1,912 s each): code error 12.36, 9.60, 9.81 and 15.01 LSB at tt, ss_hot, ss_cold and ff_cold
+(1 to 2 LSB more than without it), INL 0.228, 0.577, 0.411 and 0.196 %, power 13.84 mW at tt
+(0.14 mW more), every plate, break-before-make and overexposure row unchanged to within 0.03 ns
+and 1 mV. The phase margins at tt and the gain ratio at ss_hot (0.166 %) did not move.
+

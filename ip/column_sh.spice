@@ -10,8 +10,28 @@ xmshs col shs cs vssa sg13_hv_nmos w=1u l=0.6u m={copies}
 xmshr col shr cr vssa sg13_hv_nmos w=1u l=0.6u m={copies}
 
 * bottom-plate switches: open first, so the sample switches inject onto a floating plate
-xmbs bs shb vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
-xmbr br shb vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
+xmbs bs bpg vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
+xmbr br bpg vssa vssa sg13_hv_nmos w=2u l=0.6u m={copies}
+
+* bottom-plate gate: SHB, or no sample line and the column not selected. Between its own sampling
+* and its own transfer a column's bottom plates then sit on ground instead of floating where the
+* switches kicked them (47 to 68 mV below ground), where each of the 511 idle bus switches leaked
+* from the bus into them, unequally, and the PGA crept 0.38 mV/us at ss_hot. The plates float only
+* while SHB is low and a sample line is high (bottom-plate sampling) and while the column is
+* selected; a plate pair that floats keeps its charge when its plate is grounded again.
+* Near-minimum devices: the gate drives 4 um of switch gates within the column.
+xmbx1 bpx1 shs vdda vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmbx2 bpx2 shr bpx1 vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmbx3 bpx sel_hv bpx2 vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmbx4 bpx shs vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmbx5 bpx shr vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmbx6 bpx sel_hv vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmbo1 bpo1 shb vdda vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmbo2 bpo bpx bpo1 vdda sg13_hv_pmos w=1u l=0.5u m={copies}
+xmbo3 bpo shb vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmbo4 bpo bpx vssa vssa sg13_hv_nmos w=0.5u l=0.6u m={copies}
+xmbi1 bpg bpo vdda vdda sg13_hv_pmos w=2u l=0.5u m={copies}
+xmbi2 bpg bpo vssa vssa sg13_hv_nmos w=1u l=0.6u m={copies}
 
 * pointer stage: kit flip-flop on the core supply, shifted up for the 3.3 V switches
 * The shifter takes copies as a parameter, because ngspice rejects an m two levels above its

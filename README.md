@@ -40,35 +40,35 @@ are drawn by layout/draw.py.
 
 ## Results
 
-The figures below come from development runs of this release on 2026-12-21, every one at the
-named corner with the drawn core extracted, and `.ci/run` reruns each of them. The ramp's figures
-are one `signoff sim signoff/readout.toml ramp --corner tt,ss_hot,ss_cold,ff_cold` run of the
-committed deck, the start-up figures `signoff sim ... startup` runs of the committed deck, and the
-other block benches `signoff sim` runs of the decks of commit 8a1dfc6, which this release leaves
-unchanged.
+The figures below come from development runs on 2026-12-21, every one at the named corner with the
+drawn core extracted, and `.ci/run` reruns each of them. The ramp, settle, loops (tt), gains
+(ss_hot) and start-up (tt) figures are `signoff sim signoff/readout.toml BENCH` runs of the
+committed circuit. The start-up figures at ss_hot, ss_cold and ff_cold come from `signoff sim`
+runs of commit 1727460, before each column's bottom-plate gate was added; at tt that gate left
+the start-up time at 6.98 us and the junction currents unchanged to three digits.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Ramp code error (function_tt, function) | at most 82 LSB | 10.36 | 8.61 | 8.81 | 13.01 |
-| Endpoint INL at gain 2 (inl, stretch 0.3) | at most 1 % | 0.230 | 0.578 | 0.411 | 0.195 |
-| Analog power (tt) | at most 15 mW | 13.70 | 12.94 | 12.94 | 14.50 |
-| Plate headroom below VDDA (project) | at least 0.1 V | 0.264 | 0.236 | 0.229 | 0.291 |
+| Ramp code error (function_tt, function) | at most 82 LSB | 12.36 | 9.60 | 9.81 | 15.01 |
+| Endpoint INL at gain 2 (inl, stretch 0.3) | at most 1 % | 0.228 | 0.577 | 0.411 | 0.196 |
+| Analog power (tt) | at most 15 mW | 13.84 | 13.05 | 13.05 | 14.67 |
+| Plate headroom below VDDA (project) | at least 0.1 V | 0.263 | 0.236 | 0.229 | 0.291 |
 | Far P2 fall to PGA P1 rise (project) | at least 5 ns | 12.82 | 12.50 | 12.64 | 13.07 |
-| Far P2 fall to next select (project) | at least 5 ns | 25.89 | 26.93 | 27.31 | 25.53 |
+| Far P2 fall to next select (project) | at least 5 ns | 25.91 | 26.96 | 27.34 | 25.56 |
 | Overexposed pixel's largest gate voltage (project) | at most 3.0 V | 2.793 | 2.720 | 2.759 | 2.872 |
-| Overexposed pixel node, lowest (project) | at least 0 V | 0.505 | 0.413 | 0.374 | 0.591 |
+| Overexposed pixel node, lowest (project) | at least 0 V | 0.505 | 0.413 | 0.374 | 0.590 |
 | Phase margins: PGA, SHA, CMFB, PGA reset (loops, tt) | at least 55 deg | 83.5, 71.3, 98.2, 70.5 | | | |
-| Gain ratio error (gains) | at most 0.5 % | | | | 0.105 |
-| Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 77.3 | 116.5 | 82.5 | 56.7 |
-| Output at the product's edges (edge_error, project) | at most 1 mV | 0.328 | 0.667 | 0.055 | 0.304 |
+| Gain ratio error (gains) | at most 0.5 % | | 0.166 | | |
+| Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 75.5 | 104.7 | 83.0 | 56.2 |
+| Output at the product's edges (edge_error, project) | at most 1 mV | 0.146 | 1.369 (missed) | 0.044 | 0.197 |
 | Far column's P2 lag (far_lag, project) | at most 5 ns | 2.46 | 3.49 | 2.98 | 1.87 |
 | Start-up time (startup) | at most 20 us | 6.98 | 7.28 | 7.13 | 6.62 |
 | Forward junction current at power-up, REFT and REFB (project) | at most 0.001 mA | 2.9e-10, 2.7e-10 | 1.0e-7, 2.4e-8 | 6.9e-12, 6.6e-12 | 7.6e-12, 7.2e-12 |
 
-The noise, hold, logic and flow rows and the drawn cells' own rows are run by `.ci/run`. Settling
-misses its limit at ss_hot on the real column and P2 line, and the column FPN row has no figure,
-because no sample of the fpn bench finishes within its limit (Design notes, "PGA settling on the
-real column" and "Column offset on one read line"). Both stay open in signoff/pending with the
+The noise, hold, logic and flow rows and the drawn cells' own rows are run by `.ci/run`. The
+output at the product's edges misses its project row at ss_hot, and the column FPN row has no
+figure, because no sample of the fpn bench finishes within its limit (Design notes, "PGA settling
+on the real column" and "Column offset on one read line"). Both stay open in signoff/pending with the
 real-number model, which does not exist yet. The codes of the ramp at tt against the light are
 in doc/ramp_tt.png, drawn by meas.demo (as `make demo` does) from the tt run of the table.
 
