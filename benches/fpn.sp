@@ -31,11 +31,11 @@ vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
 * sequencer: reset released at 3 us, gain code 3 (gain 2)
-* Row 0 is the idle first line after reset and runs one column. From 2 us, after the supply ramp,
-* until 40 ns before the end of its dump the bench holds each common-mode sense node where the
-* refresh leaves it (CMREF plus the output common mode less VCM), so the common-mode loops start
-* close to their level instead of from the power-up; a common-mode residue is common to every
-* column and leaves the sigma alone. Row 1 is then read over seventeen columns: sixteen dark for
+* Row 0 is the idle first line after reset and runs one column. Until the end of its dump the
+* bench holds the common-mode sense nodes at their level (benches/slice_cm_preset.inc, released at
+* cm_release from benches/fpn_columns.inc), so the common-mode loops start close to their level
+* instead of from the power-up; a common-mode residue is common to every column and leaves the
+* sigma alone. Row 1 is then read over seventeen columns: sixteen dark for
 * the sigma, and column 16 lit for the gain from the pixel node to the output, so that no second
 * read line is needed. Row 1 integrates from the reset that the sequencer holds until it starts.
 * The sequencer takes COLUMNS at the start of each row, so the count changes in the middle of the
@@ -50,9 +50,7 @@ vcol0 col0 0 pwl(0 0 1u {vddd})
 xseq vddd 0 rstn hi hi lo lo lo lo lo col4 lo lo lo col0
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
-vinit init 0 pwl(0 0 2u 0 2.02u 1 9.04u 1 9.06u 0)
-bpinit 0 xslice.xpga.cmc i = v(init)*(v(xslice.xpga.cmref) + (v(xslice.pgap) + v(xslice.pgan))/2 - v(xslice.vcm) - v(xslice.xpga.cmc))/100k
-bsinit 0 xslice.xsha.cmc i = v(init)*(v(xslice.xsha.cmref) + (v(outp) + v(outn))/2 - v(xslice.vcm) - v(xslice.xsha.cmc))/100k
+.include benches/slice_cm_preset.inc
 
 * light on column 16 of row 1 only, for the gain from the pixel node to the output: about 0.2 V at
 * the column

@@ -32,23 +32,19 @@ ribias vdda ibias_s 100meg
 
 * sequencer: reset released at 3 us, gain code 3 (gain 2)
 * The first line after reset is idle (no select, no strobe) and, like the five read lines, runs
-* four columns. From 2 us, after the supply ramp, until 40 ns before the end of its dump the bench
-* holds each common-mode sense node where the refresh leaves it (CMREF plus the output common mode
-* less VCM; held from t = 0 it stopped the run at tt in the supply ramp), so the loops, which
-* refresh only in P2 and leave two thirds of their error each period, start their five refreshes
-* close to their level instead of from the power-up. Five lines then read the four real columns of
-* rows 1 to 3, row 0 and row 1 again; the first read of a row integrates from the reset that the
-* sequencer holds until it starts. The lines are those of tools/ramp_light.py, and
-* benches/ramp_breaks.inc follows them and the stop time, so regenerate both (make bench-inputs)
-* after a change; the instants of the measurements below follow the same lines.
+* four columns. Until the end of its dump the bench holds the common-mode sense nodes at their
+* level (benches/slice_cm_preset.inc), so the loops start their five refreshes close to it instead
+* of from the power-up. Five lines then read the four real columns of rows 1 to 3, row 0 and row 1
+* again; the first read of a row integrates from the reset that the sequencer holds until it
+* starts. The lines are those of tools/ramp_light.py, which also writes the preset's release, the
+* instants of the measurements below and the stop (benches/ramp_light.inc); benches/ramp_breaks.inc
+* follows the same lines and stop, so regenerate both (make bench-inputs) after a change.
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {vddd})
 rrstn rstn_s rstn 100
 vhi hi 0 pwl(0 0 1u {vddd})
 vlo lo 0 0
 vcol2 col2 0 pwl(0 0 1u {vddd})
-vinit init 0 pwl(0 0 2u 0 2.02u 1 9.04u 1 9.06u 0)
-bpinit 0 xslice.xpga.cmc i = v(init)*(v(xslice.xpga.cmref) + (v(xslice.pgap) + v(xslice.pgan))/2 - v(xslice.vcm) - v(xslice.xpga.cmc))/100k
-bsinit 0 xslice.xsha.cmc i = v(init)*(v(xslice.xsha.cmref) + (v(outp) + v(outn))/2 - v(xslice.vcm) - v(xslice.xsha.cmc))/100k
+.include benches/slice_cm_preset.inc
 xseq vddd 0 rstn hi hi lo lo lo lo lo lo lo col2 lo lo
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + strobe rowid1 rowid0 colid9 colid8 colid7 colid6 colid5 colid4 colid3 colid2 colid1 colid0 sequencer_io
@@ -123,7 +119,7 @@ save v(strobe) v(rowid1) v(rowid0) v(colid3) v(colid2) v(colid1) v(colid0) v(shs
 + v(xslice.xcol0.xsh.xfer_bus) v(xcol1.xsh.sel_hv)
 * The largest step is 50 ns, so the quiet dump takes few points; the breakpoint source ends a
 * step at every sequencer event and shortens it through every drive chain.
-tran 10n 46.97u 0 50n uic
+tran 10n $&t_stop 0 50n uic
 let pwr = -v(vdda_s)*i(vdda) - v(vrst_s)*i(vrst)
 meas tran vrst_peak_a min i(vrst) from=0 to=3u
 let vrst_peak = 1e3*abs(vrst_peak_a)
@@ -131,9 +127,9 @@ echo "vrst_peak_ma = $&vrst_peak"
 * overexposed pixel: row 1 of column 1
 let gd_follower = v(vdda) - v(pd5)
 let gd_reset = v(rst_b1) - v(pd5)
-meas tran gd_follower_v max gd_follower from=5u to=46.9u
-meas tran gd_reset_v max gd_reset from=5u to=46.9u
-meas tran pd_min_v min v(pd5) from=5u to=46.9u
+meas tran gd_follower_v max gd_follower from=5u to=$&t_end
+meas tran gd_reset_v max gd_reset from=5u to=$&t_end
+meas tran pd_min_v min v(pd5) from=5u to=$&t_end
 let gate_max = gd_follower_v
 if gd_reset_v > gate_max
   let gate_max = gd_reset_v
@@ -141,17 +137,17 @@ end
 echo "gate_max_v = $&gate_max"
 let plate = v(xslice.xcol0.xsh.cs)
 let plate_margin = v(vdda) - plate
-meas tran plate_max_v max plate from=5u to=46.9u
-meas tran vdda_min_v min v(vdda) from=5u to=46.9u
-meas tran headroom min plate_margin from=5u to=46.9u
+meas tran plate_max_v max plate from=5u to=$&t_end
+meas tran vdda_min_v min v(vdda) from=5u to=$&t_end
+meas tran headroom min plate_margin from=5u to=$&t_end
 let pga_cm = 0.5*(v(xslice.pgap) + v(xslice.pgan))
 let out_cm = 0.5*(v(outp) + v(outn))
-meas tran pga_cm_first find pga_cm at=17.5u
-meas tran out_cm_first find out_cm at=17.5u
-meas tran pga_cm_last find pga_cm at=46.9u
+meas tran pga_cm_first find pga_cm at=$&t_cm_first
+meas tran out_cm_first find out_cm at=$&t_cm_first
+meas tran pga_cm_last find pga_cm at=$&t_end
 * column-wide P2 at the first period of the first read line: column 0 is selected, column 1 next
-meas tran t_in_rise when v(p2)=v(half_lv) rise=1 td=10.4u
-meas tran t_far_rise when v(p2_col)=v(half_hv) rise=1 td=10.4u
+meas tran t_in_rise when v(p2)=v(half_lv) rise=1 td=$&t_read
+meas tran t_far_rise when v(p2_col)=v(half_hv) rise=1 td=$&t_read
 meas tran t_in_fall when v(p2)=v(half_lv) fall=1 td=$&t_in_rise
 meas tran t_far_fall when v(p2_col)=v(half_hv) fall=1 td=$&t_in_rise
 meas tran t_p1_rise when v(xslice.p1e_hv)=v(half_hv) rise=1 td=$&t_in_rise

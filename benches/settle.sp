@@ -7,11 +7,15 @@
 
 * timing
 * Phases and clocks keep the sequencer's ticks within a pixel period. The dumps are shortened to
-* 400 ns samples with 100 ns in place of the pixel reset. The held pairs stretch P2 and P1 to 1 us,
+* 1 us samples (2.5 us in the sequencer) with 100 ns in place of the pixel reset. The sample switch
+* into 4 pF settles with a time constant of 49 ns at ss_hot from the bench's 1 kOhm source, so 1 us
+* leaves no error on the held swing; 400 ns left 0.5 mV on the reference sample of the first line
+* and 0.14 mV on the second, which came out as 1.37 mV of edge error. The held pairs stretch P2
+* and P1 to 1 us,
 * because the PGA still moves by tenths of a mV after 500 ns, and at ss_hot a 500 ns hold took 9 ns
 * off the settling time. The first dump waits 2 us for the OTA bias, because IBIAS alone takes
 * about 1.7 us to charge the large gates of the folding sinks.
-.param tick=12.5n edge=100p tramp=200n tpower=2u tsample=400n tgap=100n thold=1u
+.param tick=12.5n edge=100p tramp=200n tpower=2u tsample=1u tgap=100n thold=1u
 .param tshs1={tpower} teshs1={tshs1+tsample} tshr1={teshs1+tgap} teshr1={tshr1+tsample}
 .param tline1={teshr1+tick}
 .param ts2h={tline1+7*tick} te2h={ts2h+thold} ts1h={te2h+tick} te1h={ts1h+thold}
@@ -146,7 +150,8 @@ bsinit 0 xsha.cmc i = v(init)*(v(xsha.cmref) + (v(outp) + v(outn))/2 - v(vcm) - 
 .option klu
 
 .control
-save v(pgap) v(pgan) v(outp) v(outn) v(p1) v(p2) v(p2_far) v(xcol0.cs) v(xcol0.cr) v(vcm) v(ib_pga) v(ib_sha)
+save v(pgap) v(pgan) v(outp) v(outn) v(p1) v(p2) v(p2_far) v(xcol0.cs) v(xcol0.cr) v(xcol0.bs) v(xcol0.br)
++ v(vcm) v(ib_pga) v(ib_sha)
 tran 1n $&tstop 0 $&tmax uic
 
 * phase edges at the level shifters' inputs, counted from the end of the first dump
@@ -181,8 +186,9 @@ let ib_sha_drift_mv = (ib_sha_end - ib_sha_start)*1e3
 echo "ib_pga_drift_mv = $&ib_pga_drift_mv"
 echo "ib_sha_drift_mv = $&ib_sha_drift_mv"
 
-* column 0's sampled swing after each dump
-let held = v(xcol0.cr) - v(xcol0.cs)
+* column 0's sampled swing after each dump, across its two capacitors: the bottom plates float
+* for a few ns after SHR falls and again once the pointer selects the column
+let held = (v(xcol0.cr) - v(xcol0.br)) - (v(xcol0.cs) - v(xcol0.bs))
 meas tran swing_held find held at=$&tline1
 meas tran swing_product find held at=$&tline2
 let swing_mismatch_mv = (swing_product - swing_held)*1e3

@@ -27,6 +27,16 @@ CORNERS = {
 }
 
 
+def commit():
+    """The commit that a run simulates, marked when the work tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "no git commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
 def run_bench(bench, corners):
     """Run one bench at each corner in turn, because a bench's folder is emptied per run."""
     results = []
@@ -40,6 +50,7 @@ def run_bench(bench, corners):
         figures = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}")]
         rows = [line for line in output.splitlines() if line.startswith("row ")]
         results.append({"bench": bench, "corner": corner, "command": " ".join(command),
+                        "commit": commit(), "date": time.strftime("%Y-%m-%d"),
                         "status": result.returncode, "figures": figures, "rows": rows,
                         "elapsed": elapsed, "tail": output.strip().splitlines()[-5:]})
         verdict = "ran" if result.returncode == 0 else f"exit {result.returncode}"
@@ -73,8 +84,9 @@ def write(results, path):
         if entry.get("missing"):
             lines += [title, "~" * len(title), "", "This run is not in build/crossings yet.", ""]
             continue
+        made = f"commit {entry['commit']}, {entry['date']}" if "commit" in entry else "commit not recorded"
         lines += [title, "~" * len(title), "", f"Command: ``{entry['command']}`` "
-                  f"(exit {entry['status']}, {entry['elapsed']:.0f} s wall)", "", "::", ""]
+                  f"(exit {entry['status']}, {entry['elapsed']:.0f} s wall; {made})", "", "::", ""]
         body = entry["figures"] + entry["rows"]
         if entry["status"] != 0 or not entry["figures"]:
             body += entry["tail"]
