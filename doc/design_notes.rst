@@ -484,3 +484,25 @@ timing, and holding VCM fixed did not change it (attempt 1). The hold droop at f
 (0.14 mW more), every plate, break-before-make and overexposure row unchanged to within 0.03 ns
 and 1 mV. The phase margins at tt and the gain ratio at ss_hot (0.166 %) did not move.
 
+
+Attempt 3, the edge error's cause: the bench's own column samples. A development copy of the
+settle deck at ss_hot (commit f9610a9, every plate of column 0, the bus and the common-mode nodes
+written out) compared the two lines at the same instants. Up to the P2 edge the PGA, the bus and
+VCM agree to within 0.01 mV differentially; what differs is the charge that column 0 brings: its
+swing across the two capacitors, (CR - BR) - (CS - BS), was 0.49935 V in the first line and
+0.49972 V in the second. The reference sample settles through the sample switch into 4 pF with a
+time constant of 49 ns at ss_hot (about 12 kOhm of switch at 1.6 V with its body effect, and the
+bench's 1 kOhm source), and the bench's 400 ns samples left 0.52 mV on it in the first line, which
+starts from the capacitor's level after power-up, and 0.14 mV in the second, which starts from the
+level that the transfer leaves. Times the PGA's gain of 2 and the SHA's 2 this is the 1.37 mV. At
+tt and the cold corners the switch is faster and the residue is negligible. The bench's diagnostic
+swing_mismatch_mv had read the two lines as equal because it took the top plates alone, at an
+instant where the bottom plates float.
+
+In the product each sample lasts 2.5 us, over 50 time constants, so this was the bench and not the
+circuit. The settle bench now samples for 1 us, 20 time constants, and swing_mismatch_mv takes the
+swing across both capacitors. With the committed deck (``signoff sim signoff/readout.toml settle``,
+four corners, commit e679c0b, 2026-12-21) the edge error reads 0.151, 0.121, 0.128 and 0.184 mV at
+tt, ss_hot, ss_cold and ff_cold, settle_ns 74.9, 104.2, 80.3 and 54.1 ns, and the two lines' swings
+agree to 2.4 uV; edge_error is met at every corner. The run takes about 12,000 accepted points,
+a tenth more than with 400 ns samples.

@@ -149,7 +149,8 @@ other 511 columns and its 51.2 mm line. Rows 14 and 13 answer them.
      - A binding row can pass on a chain that fails it
      - The settle bench drives a column through column_sh on the modelled P2 line with the idle
        columns' loads, bus_load and every phase through its real level shifter and driver, and
-       times the PGA to 0.5 mV from P2 and the SHA to 1 mV from P1.
+       times the PGA to 0.5 mV from P2 and the SHA to 1 mV from P1. Its column samples last
+       1 us, long enough to settle at ss_hot, so that both lines carry the same swing.
      - settle_ns (settling) and the project row edge_error at every corner.
    * - 15
      - The SHA's unity-gain tracking loop and the PGA's reset loop were never broken, the PGA at

@@ -41,9 +41,12 @@ are drawn by layout/draw.py.
 ## Results
 
 The figures below come from development runs on 2026-12-21, every one at the named corner with the
-drawn core extracted, and `.ci/run` reruns each of them. The ramp, settle, loops (tt), gains
-(ss_hot) and start-up (tt) figures are `signoff sim signoff/readout.toml BENCH` runs of the
-committed circuit. The start-up figures at ss_hot, ss_cold and ff_cold come from `signoff sim`
+drawn core extracted, and `.ci/run` reruns each of them. The settle figures are
+`signoff sim signoff/readout.toml settle` runs of commit e679c0b. The ramp, loops (tt), gains
+(ss_hot) and start-up (tt) figures are `signoff sim` runs of commit f9610a9, whose circuits
+e679c0b leaves as they were: it lengthens the settle bench's column samples and has the ramp's
+generator write the instants that the ramp deck used to hold, with the same values. The start-up
+figures at ss_hot, ss_cold and ff_cold come from `signoff sim`
 runs of commit 1727460, before each column's bottom-plate gate was added; at tt that gate left
 the start-up time at 6.98 us and the junction currents unchanged to three digits.
 
@@ -59,17 +62,18 @@ the start-up time at 6.98 us and the junction currents unchanged to three digits
 | Overexposed pixel node, lowest (project) | at least 0 V | 0.505 | 0.413 | 0.374 | 0.590 |
 | Phase margins: PGA, SHA, CMFB, PGA reset (loops, tt) | at least 55 deg | 83.5, 71.3, 98.2, 70.5 | | | |
 | Gain ratio error (gains) | at most 0.5 % | | 0.166 | | |
-| Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 75.5 | 104.7 | 83.0 | 56.2 |
-| Output at the product's edges (edge_error, project) | at most 1 mV | 0.146 | 1.369 (missed) | 0.044 | 0.197 |
+| Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 74.9 | 104.2 | 80.3 | 54.1 |
+| Output at the product's edges (edge_error, project) | at most 1 mV | 0.151 | 0.121 | 0.128 | 0.184 |
 | Far column's P2 lag (far_lag, project) | at most 5 ns | 2.46 | 3.49 | 2.98 | 1.87 |
 | Start-up time (startup) | at most 20 us | 6.98 | 7.28 | 7.13 | 6.62 |
 | Forward junction current at power-up, REFT and REFB (project) | at most 0.001 mA | 2.9e-10, 2.7e-10 | 1.0e-7, 2.4e-8 | 6.9e-12, 6.6e-12 | 7.6e-12, 7.2e-12 |
 
 The noise, hold, logic and flow rows and the drawn cells' own rows are run by `.ci/run`. The
-output at the product's edges misses its project row at ss_hot, and the column FPN row has no
-figure, because no sample of the fpn bench finishes within its limit (Design notes, "PGA settling
-on the real column" and "Column offset on one read line"). Both stay open in signoff/pending with the
-real-number model, which does not exist yet. The codes of the ramp at tt against the light are
+column FPN row has no figure, because no sample of the fpn bench finishes within its limit (Design
+notes, "Column offset on one read line"). It stays open in signoff/pending with the real-number
+model, which does not exist yet. The edge error at ss_hot, 1.37 mV before, came from the settle
+bench's own 400 ns column samples, not from the circuit (Design notes, "PGA settling on the real
+column", attempt 3). The codes of the ramp at tt against the light are
 in doc/ramp_tt.png, drawn by meas.demo (as `make demo` does) from the tt run of the table.
 
 ## Sign-off
