@@ -386,6 +386,15 @@ the architecture's 300. A sample cannot reach 300 s without fewer columns on the
 architecture fixes at 16 for the sigma, so column_fpn stays pending with no figure, and the bench
 keeps its 30-minute limit so that CI is not held longer by a run that cannot finish.
 
+In ``.ci/run`` on commit f9610a9 sample 1 stopped with "timestep too small" at 15.727 us, 62 ns
+into the first pixel period of the read line, with the Newton iteration failing in the antenna
+diode of the photodiode of column 0, row 0, after 8,381 accepted points and 1,165 s; samples 2 and
+3 ran into the 30-minute limit. ``signoff sim`` of commit e679c0b stopped sample 1 at the same
+instant and node (1,526 s with eight other runs on the machine), so the stop belongs to that
+sample's mismatch draw and is repeatable. ngspice spent about 0.14 s on each accepted point over
+14,066 equations, two thirds of it loading the devices, which puts a sample near 3,000 CPU
+seconds; the stop is not chased further while the bench cannot run within its budget.
+
 Common mode not settled at the first read
 -----------------------------------------
 

@@ -40,4 +40,5 @@ def test_instants_in_order():
 def test_both_benches_release_at_the_same_instant():
     ramp = [line for line in (ROOT / "benches/ramp_light.inc").read_text().splitlines() if "cm_release=" in line]
     fpn = [line for line in (ROOT / "benches/fpn_columns.inc").read_text().splitlines() if "cm_release=" in line]
-    assert ramp == fpn == [f".param cm_release={ramp_light.cm_release() * 1e6:.4f}u"]
+    release = ramp_light.cm_release()
+    assert ramp == fpn == [f".param cm_release={release * 1e6:.4f}u cm_released={(release + 20e-9) * 1e6:.4f}u"]

@@ -79,9 +79,11 @@ def instants():
 
 
 def cm_release_lines():
-    """The .param line that benches/slice_cm_preset.inc reads."""
+    """The .param line that benches/slice_cm_preset.inc reads: the release starts at cm_release
+    and ends 20 ns later at cm_released, both written out so that the corners of the preset's
+    PWL are the same numbers whichever bench reads them."""
     return [f"* common-mode preset let go from {cm_release() * 1e6:.4f} us (benches/slice_cm_preset.inc)",
-            f".param cm_release={cm_release() * 1e6:.4f}u"]
+            f".param cm_release={cm_release() * 1e6:.4f}u cm_released={(cm_release() + 20e-9) * 1e6:.4f}u"]
 
 
 def columns_schedule():
