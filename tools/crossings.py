@@ -28,13 +28,15 @@ CORNERS = {
 
 
 def commit():
-    """The commit that a run simulates, marked when the work tree differs from it."""
+    """The commit that a run simulates, with the tracked files that differ from it when it starts."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         return "no git commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    changed = subprocess.run(["git", "diff", "--name-only", "HEAD"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.split()
+    if not changed:
+        return head.stdout.strip()
+    return f"{head.stdout.strip()} with uncommitted changes to {', '.join(changed)}"
 
 
 def run_bench(bench, corners):
@@ -43,6 +45,7 @@ def run_bench(bench, corners):
     for corner in corners:
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
         print(f"crossings: {' '.join(command)}", flush=True)
+        made = commit()
         start = time.monotonic()
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         elapsed = time.monotonic() - start
@@ -50,7 +53,7 @@ def run_bench(bench, corners):
         figures = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}")]
         rows = [line for line in output.splitlines() if line.startswith("row ")]
         results.append({"bench": bench, "corner": corner, "command": " ".join(command),
-                        "commit": commit(), "date": time.strftime("%Y-%m-%d"),
+                        "commit": made, "date": time.strftime("%Y-%m-%d"),
                         "status": result.returncode, "figures": figures, "rows": rows,
                         "elapsed": elapsed, "tail": output.strip().splitlines()[-5:]})
         verdict = "ran" if result.returncode == 0 else f"exit {result.returncode}"
