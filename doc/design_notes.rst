@@ -515,3 +515,18 @@ four corners, commit e679c0b, 2026-12-21) the edge error reads 0.151, 0.121, 0.1
 tt, ss_hot, ss_cold and ff_cold, settle_ns 74.9, 104.2, 80.3 and 54.1 ns, and the two lines' swings
 agree to 2.4 uV; edge_error is met at every corner. The run takes about 12,000 accepted points,
 a tenth more than with 400 ns samples.
+
+Crossing runs after the plate gate
+----------------------------------
+
+``make crossings`` ran every block bench at the four crossings again on 2026-12-21, from commit
+e679c0b on (doc/crossings.rst names each run's commit). The hold bench first failed at ss_cold and
+at ss with best-case passives, with a figure and no verdict: its droop there is 1.3 and 1.6 uV, and
+signoff took a figure that small for one not printed in mV. The bench now says that it prints mV
+(as_printed), and its four runs were made again. Every row was met in all 24 runs. Most runs of
+that page are marked as made with uncommitted changes: from commit e679c0b to the end of the runs
+(commit 99db4d8 and this note) only the README, the design notes, the design review, the pending
+list, the crossings page, the ramp's and fpn's generated inputs, the tests, tools/crossings.py and
+the hold bench's as_printed key changed, and none of these is read by the settle, loops, gains,
+noise, startup or hold decks. Until commit 99db4d8 the tool took the commit at the end of a run and
+did not name the changed files; it now takes both when a run starts.
