@@ -361,6 +361,14 @@ Where the slice benches spend their time, and what was changed (development runs
   14.50 mW (13.41, 12.66, 12.66, 14.19); the mean power is taken from 5 us, and the shorter idle
   line changes what it averages over. It is still three times its 600 s budget.
 
+- In ``.ci/run`` on commit 78f43d5 (2026-12-21) all four ramps ran into their 45-minute limit
+  after about 37.5 CPU minutes each, where the CI run before took 2,118 to 2,289 s. Their deck
+  differed from that run's only in where its instants and the preset's release are written: a
+  copy of each deck run to 12 us side by side took the same 9,651 accepted points and 30,575
+  iterations, in 578 and 573 s. The machine was slower: 54 ms an accepted point against 41 ms in a
+  development ramp earlier the same day. The ramp's limit is now 60 minutes and the fpn samples,
+  which cannot finish, stop after their 5-minute budget instead of holding three cores for 30.
+
 Column offset on one read line
 ------------------------------
 
@@ -394,6 +402,11 @@ instant and node (1,526 s with eight other runs on the machine), so the stop bel
 sample's mismatch draw and is repeatable. ngspice spent about 0.14 s on each accepted point over
 14,066 equations, two thirds of it loading the devices, which puts a sample near 3,000 CPU
 seconds; the stop is not chased further while the bench cannot run within its budget.
+
+The three samples held three of CI's eight cores for 30 minutes beside the four ramps, and in
+``.ci/run`` on commit 78f43d5 every ramp ran into its own 45-minute limit (next entry). Since a
+sample cannot finish in CI at any limit that CI can afford, each is now held to the architecture's
+5 CPU minutes and stops there without a figure; column_fpn stays in the pending list.
 
 Common mode not settled at the first read
 -----------------------------------------
