@@ -543,3 +543,51 @@ list, the crossings page, the ramp's and fpn's generated inputs, the tests, tool
 the hold bench's as_printed key changed, and none of these is read by the settle, loops, gains,
 noise, startup or hold decks. Until commit 99db4d8 the tool took the commit at the end of a run and
 did not name the changed files; it now takes both when a run starts.
+
+Model against the transistors
+-----------------------------
+
+The model bench fits the model's parameters to three block runs at the corner it is given (the
+pixel with its column, the column hold with the PGA and SHA from an ideal column source, and the
+settling of a step near full scale), then runs the model and a transistor chain of its own (one
+real column with its four pixels, the bus with the idle columns, the PGA, the SHA and the ADC front
+end, every phase from a bench source) over the same light ramp, and prints the largest difference
+of the differential outputs at the ADC's sampling instants. Attempts, each at tt with
+``signoff sim signoff/readout.toml model --corner tt`` on the working tree of 2026-12-22:
+
+1. One lit pixel read in every line, its light set from a nominal 5.2 pF and follower gain 0.85,
+   the reset level and the discharge fitted on a pixel at 0.5 uA, the PGA's gain from two swings a
+   code: 14.27 mV at the brightest read. Three causes showed in the waveforms. The photocurrent
+   flowing through the reset PMOS leaves a lit pixel 7.7 mV below the dark reset level (2.8002 V),
+   so the model's reset level, taken from the lit pixel, was wrong for every other light. The
+   reference of each read integrated the next, brighter read's light for 2.5 us, which took the
+   pixel node down to 1.88 V, far below what the sensor sees. The nominal lights overshot the top
+   read to 0.513 V of column swing, where the PGA's output (1.009 V) falls 13 mV short of its line.
+2. The reads rotate over the four rows as on the sensor, so each pixel integrates over four lines
+   (26 us) and its reference sees a quarter of the light. The model takes the reset drop as the
+   photocurrent through a resistance fitted from a dark and a lit pixel (9.6 kOhm), the lights are
+   solved from the fitted pixel for swings of exactly 0 to 0.5 V, and the PGA's compression near
+   +1 V is fitted from five swings at gain 2: 8.05 mV, almost constant over the ramp (-7.2 to
+   -8.0 mV). The dark pixel's node drifts by 70 uV/us (0.33 nA of dark current), 1.8 mV over a
+   read, which the model left out, and the rows kept their last light after their last read.
+3. The model collects the dark current, the lights go off after each row's last read, and the
+   pedestal follows the reference level (fitted from two more periods with the reference lowered
+   by 50 and 100 mV): 2.93 mV, against the limit of 2 mV. The held charges on CHR and CHS just
+   before P2 agree with the model's column swing to within 0.9 mV at the column, and the SHA
+   follows its fitted line to within 0.45 mV. The rest comes from the PGA's transfer: in the ramp
+   it gives 0.09% more gain and 0.67 mV more offset than the block run with the ideal column source
+   predicts, which puts the model 1.4 to 2.9 mV low on every read whose reference is lit.
+
+4. The chain's block run takes the sensor's line timing, a 6 us dump held in P1 before each
+   transfer, instead of 1 us periods: on the same points its PGA gain at code 3 came out 1.9950
+   against 1.9934 and its offset 0.67 mV higher, the difference that attempt 3 left. 3.11 mV:
+   every read within 0.53 mV except the four whose reference is dark and whose signal is lit
+   (+2.6 to +3.1 mV). Their held swing is 0.8 mV smaller than the model's. A dark and a lit pixel
+   sampled by the same real hold at the same instant showed why: the column dips by about 15 mV
+   as the bottom-plate switch opens, and a column that falls with the light has not come back as
+   far when the sample switch opens, so the held level lags the pixel node by 138 ns, not the
+   follower's 107 ns.
+5. The model's column lag is fitted from those two holds instead of from the follower's column:
+   1.28 mV at the worst read, within the limit of 2 mV, with 733 s of CPU time against the
+   architecture's 12 minutes. The ramp and chain decks now step at most 50 ns between their edges,
+   which are breakpoints of their sources.

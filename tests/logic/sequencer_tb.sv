@@ -4,20 +4,28 @@
 
 module sequencer_tb;
 
+  import readout_model_pkg::pixel_code;
+  import readout_model_pkg::pixel_node;
+  import readout_model_pkg::responsivity;
+  import readout_model_pkg::v_clamp;
+
   localparam int STAGES       = 512;
   localparam int ROWS_PER_RUN = 5;
   localparam int DUMP_TICKS   = 485;
   localparam int PERIOD_TICKS = 20;
+  localparam int RESET_END    = 283;
+  localparam int REF_END      = 484;
+  localparam real TICK        = 12.5e-9;
 
   // Check groups
   typedef enum int {
     POINTER_SELECT, POINTER_TIMING, STROBE_ID, PHASES, DUMP, ROW_LINES, POINTER_CLEAR, GAIN_TAKEN,
-    CHECKS
+    SAMPLE_CODE, CHECKS
   } check_t;
 
   string check_names [CHECKS] = '{
     "pointer select", "pointer timing", "strobe and ID", "phases", "dump", "row lines",
-    "pointer clear", "gain"
+    "pointer clear", "gain", "code"
   };
 
   // Sequencer
@@ -45,11 +53,144 @@ module sequencer_tb;
   assign SEL = P2 ? pointer : '0;
 
   // Slice model
-  // The real-number model of the slice hangs here once it exists. It connects by name to the
-  // sequencer outputs and to SEL, and is compiled in with +define+SLICE_MODEL.
-`ifdef SLICE_MODEL
-  readout_slice_model slice (.*);
-`endif
+  real         OUT;
+  logic [11:0] CODE;
+
+  readout_slice_model #(.STAGES(STAGES)) slice (.*);
+
+  // Light pattern
+  // Sixteen levels over (column mod 16, row). A column step moves the level by five and a row
+  // step by four, so that neighbouring columns and every pair of rows are at least four levels apart.
+  localparam int LEVELS    = 16;
+  localparam int CODE_TOP  = 3900;
+  localparam int MIN_GAP   = 30;
+  localparam int TOLERANCE = 2;
+
+  real brightest;
+
+  function automatic real light_of(int column, int row);
+    return brightest * real'((5 * column + 4 * row) % LEVELS + 2) / real'(LEVELS + 1);
+  endfunction
+
+  // Highest and lowest code of a light over the four gains
+  function automatic int code_over_gains(real light, real t_reference, real t_signal, bit highest);
+    int code, result;
+    result = pixel_code(light, t_reference, t_signal, 0);
+    for (int gain = 1; gain < 4; gain++) begin
+      code   = pixel_code(light, t_reference, t_signal, gain);
+      result = highest ? (code > result ? code : result) : (code < result ? code : result);
+    end
+    return result;
+  endfunction
+
+  // Light below CODE_TOP at every gain and off the pixel clamp
+  function automatic bit fits(real light, real t_reference, real t_signal);
+    return code_over_gains(light, t_reference, t_signal, 1'b1) <= CODE_TOP
+        && pixel_node(responsivity * light * t_signal) > v_clamp;
+  endfunction
+
+  // Smallest code step between neighbouring columns, or between two rows, at any gain
+  function automatic int smallest_gap(real t_reference, real t_signal);
+    int gap, step, here;
+    gap = 1 << 30;
+    for (int gain = 0; gain < 4; gain++)
+      for (int column = 0; column < LEVELS; column++)
+        for (int row = 0; row < 4; row++) begin
+          here = pixel_code(light_of(column, row), t_reference, t_signal, gain);
+          step = here - pixel_code(light_of(column + 1, row), t_reference, t_signal, gain);
+          if (step < 0) step = -step;
+          if (step < gap) gap = step;
+          for (int other = row + 1; other < 4; other++) begin
+            step = here - pixel_code(light_of(column, other), t_reference, t_signal, gain);
+            if (step < 0) step = -step;
+            if (step < gap) gap = step;
+          end
+        end
+    return gap;
+  endfunction
+
+  // Scale the pattern to the run and light every pixel of the model
+  // The brightest pixel reaches CODE_TOP after the longest integration of the run, one frame of
+  // the widest rows. The dimmest must stay above code 0 after one row of the narrowest width,
+  // which is shorter than any read, the first read of row 1 after reset included.
+  task automatic light_pixels(int narrowest, int widest, output int problems);
+    real t_reference, t_short, t_long, low, high, middle;
+    int  lowest, highest, gap;
+
+    t_reference = (REF_END - RESET_END) * TICK;
+    t_short     = (DUMP_TICKS + PERIOD_TICKS * (narrowest + 1)) * TICK;
+    t_long      = 4 * (DUMP_TICKS + PERIOD_TICKS * (widest + 1)) * TICK;
+
+    // Bracket the brightest level, then halve the bracket
+    low  = 0.0;
+    high = 1e-6;
+    for (int i = 0; i < 200 && fits(high, t_reference, t_long); i++) high *= 2.0;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (fits(middle, t_reference, t_long)) low = middle;
+      else                                  high = middle;
+    end
+    brightest = low;
+
+    // Light the model and check the pattern's spread
+    for (int column = 0; column < STAGES; column++)
+      for (int row = 0; row < 4; row++) slice.set_light(column, row, light_of(column, row));
+
+    lowest   = code_over_gains(brightest * 2.0 / (LEVELS + 1), t_reference, t_short, 1'b0);
+    highest  = code_over_gains(brightest, t_reference, t_long, 1'b1);
+    gap      = smallest_gap(t_reference, t_long);
+    problems = 0;
+    $display("logic: light up to %.4g W/cm^2, codes %0d to %0d, neighbours %0d codes apart or more",
+             brightest, lowest, highest, gap);
+    if (lowest < 1 || highest > 4094) begin
+      $display("  FAIL code: the pattern leaves codes 1 to 4094 with these parameters");
+      problems++;
+    end
+    if (gap < MIN_GAP) begin
+      $display("  FAIL code: neighbouring pixels only %0d codes apart, %0d needed", gap, MIN_GAP);
+      problems++;
+    end
+  endtask
+
+  // Integration of each row, timed from the sequencer's own lines
+  // The model holds a row's pixels in reset while its RST line is high, so each row integrates
+  // from the fall of its RST line, including the fall of all four when the sequencer starts.
+  realtime    reset_fell [4];
+  bit         reset_seen [4];
+  real        signal_time [4], reference_time [4];
+  bit         signal_known [4], reference_known [4];
+  logic [3:0] rst_before = '0;
+
+  always @(RST) begin
+    for (int row = 0; row < 4; row++)
+      if (rst_before[row] === 1'b1 && RST[row] !== 1'b1) begin
+        reset_fell[row] = $realtime;
+        reset_seen[row] = 1'b1;
+      end
+    rst_before = RST;
+  end
+
+  // Take the time from each row's reset to every sample
+  always @(negedge SHS)
+    for (int row = 0; row < 4; row++) begin
+      signal_time[row]  = ($realtime - reset_fell[row]) * 1e-9;
+      signal_known[row] = reset_seen[row];
+    end
+
+  always @(negedge SHR)
+    for (int row = 0; row < 4; row++) begin
+      reference_time[row]  = ($realtime - reset_fell[row]) * 1e-9;
+      reference_known[row] = reset_seen[row];
+    end
+
+  // Forget every reset and sample before a run's reset
+  task automatic forget_rows();
+    foreach (reset_seen[row]) begin
+      reset_seen[row]      = 1'b0;
+      signal_known[row]    = 1'b0;
+      reference_known[row] = 1'b0;
+    end
+  endtask
 
   // Failure bookkeeping
   int  failures = 0;
@@ -77,6 +218,44 @@ module sequencer_tb;
   int         tick, row_index, columns_now, row_length;
   logic [1:0] gain_now;
   int         strobes;
+
+  // Code of the last sample strobed
+  bit         code_due;
+  logic [9:0] due_column;
+  logic [1:0] due_row;
+  int         codes_read, codes_checked, codes_skipped, largest_difference, largest_overall = 0;
+
+  // Compare the model's code with the pattern, one tick after the strobe, once P1 has fallen
+  task automatic check_code();
+    int expected, difference;
+
+    codes_read++;
+    // Test each on its own, because Icarus can flag a concatenation of known vectors as unknown
+    if ($isunknown(due_column) || $isunknown(due_row) || $isunknown(CODE)) begin
+      fail(SAMPLE_CODE, $sformatf("code %b of column %b row %b", CODE, due_column, due_row));
+      return;
+    end
+    if (due_column >= STAGES) begin
+      fail(SAMPLE_CODE, $sformatf("column %0d is beyond the %0d of the slice", due_column, STAGES));
+      return;
+    end
+
+    // Skip a read whose row this run has not shown reset: its integration time is unknown
+    if (!signal_known[due_row] || !reference_known[due_row]) begin
+      codes_skipped++;
+      return;
+    end
+
+    expected   = pixel_code(light_of(due_column, due_row), reference_time[due_row],
+                            signal_time[due_row], gain_now);
+    difference = int'(CODE) - expected;
+    if (difference < 0) difference = -difference;
+    codes_checked++;
+    if (difference > largest_difference) largest_difference = difference;
+    if (difference > TOLERANCE)
+      fail(SAMPLE_CODE, $sformatf("code %0d of column %0d row %0d at gain %0d, expected %0d",
+                                  CODE, due_column, due_row, gain_now, expected));
+  endtask
 
   // Previous tick
   logic p1_last, p2_last, col_clk_last, sel_in_last, clock_rose_last;
@@ -166,6 +345,12 @@ module sequencer_tb;
 
     // Gain taken at the row start
     if (GAIN_Q !== gain_now) fail(GAIN_TAKEN, $sformatf("GAIN_Q %b, taken %b, at tick %0d", GAIN_Q, gain_now, tick));
+
+    // Code of the sample strobed on the tick before
+    if (code_due) check_code();
+    code_due   = STROBE === 1'b1;
+    due_column = COL_ID;
+    due_row    = ROW_ID;
   endtask
 
   // Inputs as the MCLK edge took them
@@ -240,18 +425,28 @@ module sequencer_tb;
 
   // One run: reset, then rows at a column count
   task automatic run(int columns, bit vary_columns);
-    int longest;
+    int longest, problems;
 
-    run_failures = 0;
-    rows_closed  = 0;
-    idle_row     = 1'b1;
-    started      = 1'b0;
+    run_failures       = 0;
+    rows_closed        = 0;
+    idle_row           = 1'b1;
+    started            = 1'b0;
+    code_due           = 1'b0;
+    codes_read         = 0;
+    codes_checked      = 0;
+    codes_skipped      = 0;
+    largest_difference = 0;
     foreach (failed_in_row[i]) failed_in_row[i] = 1'b0;
 
     // Reset off the clock edge
     #3.1 RST_N = 1'b0;
+    forget_rows();
     COLUMNS = 10'(columns);
     GAIN    = 2'(draw(0, 3));
+
+    // Light the pixels while every row is held in reset
+    light_pixels(vary_columns ? 1 : columns, vary_columns ? 16 : columns, problems);
+    run_failures += problems;
     repeat (4) @(posedge MCLK);
     #4.7 RST_N = 1'b1;
     armed       = 1'b1;
@@ -275,7 +470,17 @@ module sequencer_tb;
     disable fork;
 
     started   = 1'b0;
+
+    // A run with strobes must have had codes to compare
+    if (codes_read > 0 && codes_checked == 0) begin
+      $display("  FAIL code: no strobed code could be compared in this run");
+      run_failures++;
+    end
+    if (largest_difference > largest_overall) largest_overall = largest_difference;
+
     failures += run_failures;
+    $display("logic: %0d codes compared, %0d skipped, largest difference %0d", codes_checked,
+             codes_skipped, largest_difference);
     if (vary_columns)
       $display("logic: COLUMNS varied from 1 to 16, %0d rows, %0d failed checks", rows_closed, run_failures);
     else
@@ -294,6 +499,7 @@ module sequencer_tb;
     run(512, 1'b0);
     run(3, 1'b1);
 
+    $display("logic: largest code difference %0d, %0d allowed", largest_overall, TOLERANCE);
     $display("failures = %0d", failures);
     $finish(0);
   end
