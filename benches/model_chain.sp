@@ -22,7 +22,7 @@ ribias vdda ibias_s 100meg
 
 * column input: the follower's reset level and its shift, less the swing while SHS samples
 * After a first line that only settles the loops, two swings for each of gain codes 0 to 2 near
-* 0.2 V and 0.75 V at the PGA output, five for gain code 3 up to 1.02 V, where the OTA nears the end
+* 0.2 V and 0.75 V at the PGA output, four for gain code 3 up to 1.02 V, where the OTA nears the end
 * of its swing, and one at gain code 3 with the reference level 50 mV lower, as a lit pixel's is.
 * Each line takes the sensor's own timing: the PGA's gain and offset over 1 us periods came out
 * 0.08% and 0.67 mV away from those of a line with its 6 us dump.

@@ -84,9 +84,9 @@ RAMP_CURRENT = 0.1e-6            # photocurrent of the pixel whose held level gi
 SAMPLE_AT = 5e-6                  # its hold's bottom-plate switch opens here
 
 
-def pixel_swing(values, current, following):
+def pixel_swing(values, read, current, following):
     """Pixel output swing of a read, by the model's own pixel and column equations."""
-    signal_time, reference_time = schedule.integration_times()
+    signal_time, reference_time = schedule.integration_times(read)
     lag = values["tau_col"]
     dark = values["i_dark"]
     signal = fit.reset_charge(values, current) + (current + dark) * (signal_time - lag) * 1e12
@@ -125,8 +125,8 @@ def pixel_parameters(folder, header, netlist):
 
 # Points of the chain's block run after its first line: (gain code, column swing, reference shift)
 CHAIN = [(0, 0.4, 0.0), (0, 1.5, 0.0), (1, 0.2, 0.0), (1, 0.75, 0.0), (2, 0.1333, 0.0), (2, 0.5, 0.0),
-         (3, 0.1, 0.0), (3, 0.3, 0.0), (3, 0.42, 0.0), (3, 0.47, 0.0), (3, 0.51, 0.0), (3, 0.2, -0.05)]
-SETTLE_LINE = 10                  # the 0.47 V step at gain code 3, near full scale
+         (3, 0.1, 0.0), (3, 0.3, 0.0), (3, 0.47, 0.0), (3, 0.51, 0.0), (3, 0.2, -0.05)]
+SETTLE_LINE = 9                   # the 0.47 V step at gain code 3, near full scale
 
 
 def chain_parameters(folder, header, netlist, column_reference, span):
@@ -282,7 +282,7 @@ def model_ramp(folder, values):
         outputs.append(samples[key])
     if len(held) != schedule.rows():
         raise ModelError(f"the model held {len(held)} column pairs, expected {schedule.rows()}")
-    return np.array(outputs), np.array(held[schedule.ROWS:])
+    return np.array(outputs), np.array(held[1:])
 
 
 def code_error(outputs, swings, span):
@@ -315,7 +315,7 @@ def main(argv=None):
         print(f"model: {name} = {values[name]:.6g}")
 
     # Run both ramps over the same lights and compare
-    currents = schedule.currents(lambda current, following: pixel_swing(values, current, following))
+    currents = schedule.currents(lambda read, current, following: pixel_swing(values, read, current, following))
     transistors = transistor_ramp(folder, header, netlist, column_reference, currents)
     model_out, swings = model_ramp(folder, values)
     error = model_out - transistors

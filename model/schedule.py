@@ -16,8 +16,9 @@ REFERENCE_END = 484 * TICK
 CHANGE = 245 * TICK               # light changes inside RST, where the reset overrides it
 
 # Light ramp: even steps of pixel output swing up to TOP_SWING, then dark, as on the slice's ramp.
-# Read k is taken from row k mod 4 in line k + 4, so every pixel integrates over four lines as on
-# the sensor, and the first four lines only reset the rows.
+# The first line resets all four rows, as the sequencer holds them in reset until it starts. Read k
+# is then taken from row k mod 4 in line k + 1, so from the fifth read on every pixel integrates
+# over four lines as on the sensor.
 READS = 19
 ROWS = 4
 TOP_SWING = 0.5
@@ -29,14 +30,19 @@ def row_start(index):
 
 
 def rows():
-    """Lines of the bench: four that reset the rows, then one for each read."""
-    return READS + ROWS
+    """Lines of the bench: one that resets every row, then one for each read."""
+    return READS + 1
+
+
+def reset_line(read):
+    """Line whose reset starts a read's signal: its row's previous read line, or the first line."""
+    return max(read + 1 - ROWS, 0)
 
 
 def levels(index):
     """Logic level of every line against the tick of line `index`, as (tick, {line: level})."""
     changes = []
-    own = index % ROWS
+    own = (index - 1) % ROWS if index else 0
     for tick in range(ROW_TICKS):
         line = tick >= DUMP_TICKS
         period = (tick - DUMP_TICKS) // PERIOD_TICKS if line else -1
@@ -53,7 +59,7 @@ def levels(index):
             "col_clr": int(tick < 2 or (line and period == COLUMNS and 3 <= phase < 5)),
         }
         for row in range(ROWS):
-            state[f"rst{row}"] = int(row == own and 203 <= tick < 283)
+            state[f"rst{row}"] = int((row == own or index == 0) and 203 <= tick < 283)
             state[f"row{row}"] = int(row == own and 1 <= tick < ROW_TICKS - 1)
         changes.append((tick, state))
     return changes
@@ -84,7 +90,7 @@ def sample_instants(count):
 
 def read_instants():
     """ADC sample of every read, in read order."""
-    return sample_instants(rows())[ROWS:]
+    return sample_instants(rows())[1:]
 
 
 def targets():
@@ -93,17 +99,19 @@ def targets():
     return [TOP_SWING * k / (READS - 1) for k in range(1, READS)] + [0.0]
 
 
-def integration_times():
-    """(signal, reference) integration of a read: from its row's reset four lines before to its
-    signal sample, and from the reset in its own line to its reference sample."""
-    return ROWS * ROW_TICKS * TICK + SIGNAL_END - RESET_END, REFERENCE_END - RESET_END
+def integration_times(read):
+    """(signal, reference) integration of a read: from its row's previous reset to its signal
+    sample, and from the reset in its own line to its reference sample."""
+    lines = read + 1 - reset_line(read)
+    return lines * ROW_TICKS * TICK + SIGNAL_END - RESET_END, REFERENCE_END - RESET_END
 
 
 def currents(swing_of):
     """Photocurrent of each read, solved from the last read of each row back.
 
-    swing_of(current, following) gives the pixel output swing of a read whose signal integrates
-    `current` and whose reference integrates `following`, the light of the next read of its row.
+    swing_of(read, current, following) gives the pixel output swing of a read whose signal
+    integrates `current` and whose reference integrates `following`, the light of the next read
+    of its row.
     """
     values = [0.0] * READS
     wanted = targets()
@@ -114,7 +122,7 @@ def currents(swing_of):
         low, high = 0.0, 1e-5
         for _ in range(100):
             middle = 0.5 * (low + high)
-            if swing_of(middle, following) < wanted[k]:
+            if swing_of(k, middle, following) < wanted[k]:
                 low = middle
             else:
                 high = middle
@@ -123,10 +131,11 @@ def currents(swing_of):
 
 
 def light_changes(values):
-    """(time s, row, light W/cm^2): read k's light from the reset of line k, which holds its row,
-    and no light from the reset after a row's last read, so that its reference sees none."""
-    changes = [(row_start(k) + CHANGE, k % ROWS, current / RESPONSIVITY) for k, current in enumerate(values)]
-    changes += [(row_start(k + ROWS) + CHANGE, k % ROWS, 0.0) for k in range(READS - ROWS, READS)]
+    """(time s, row, light W/cm^2): each read's light from the reset that starts it, and no light
+    from the reset after a row's last read, so that its reference sees none."""
+    changes = [(row_start(reset_line(k)) + CHANGE, k % ROWS, current / RESPONSIVITY)
+               for k, current in enumerate(values)]
+    changes += [(row_start(k + 1) + CHANGE, k % ROWS, 0.0) for k in range(READS - ROWS, READS)]
     return sorted(changes)
 
 

@@ -82,6 +82,15 @@ def test_chain_fit_takes_the_pedestal_against_the_reference_level():
         assert values["pga_gain3"] == pytest.approx(1.996, rel=1e-9)
 
 
+def test_reads_integrate_from_their_row_s_previous_reset():
+    line = schedule.ROW_TICKS * schedule.TICK
+    signal = [schedule.integration_times(k)[0] - schedule.SIGNAL_END + schedule.RESET_END for k in range(6)]
+    assert signal == pytest.approx([line, 2 * line, 3 * line, 4 * line, 4 * line, 4 * line])
+    resets = [(time, line_name) for time, line_name, level in schedule.events(3) if line_name.startswith("rst") and level]
+    assert sorted(name for time, name in resets if time < schedule.row_start(1)) == ["rst0", "rst1", "rst2", "rst3"]
+    assert [name for time, name in resets if time >= schedule.row_start(1)] == ["rst0", "rst1"]
+
+
 def test_light_goes_off_after_each_row_s_last_read():
     changes = schedule.light_changes([1e-7] * schedule.READS)
     last = {}
@@ -178,11 +187,11 @@ def test_model_ramp_gives_the_linear_answer(tmp_path):
     vvp = icarus.compile_bench(ROOT / "model" / "ramp_tb.sv", "ramp_tb", tmp_path / "ramp.vvp")
     text = icarus.simulate(vvp, values, [f"+events={tmp_path / 'events.txt'}", f"+light={tmp_path / 'light.txt'}"])
 
-    # Row 0 read in line 4: signal from the reset of line 0, reference from the reset of line 4
-    signal_time, reference_time = schedule.integration_times()
+    # Row 0 read in line 1: signal from the reset of every row in line 0, reference from its own
+    signal_time, reference_time = schedule.integration_times(0)
     swing = 0.8 * 0.2 * current * (signal_time - reference_time) * 1e12
     expected = 2 * (2 * swing) - 1.0
-    instant = round(schedule.sample_instants(count)[schedule.ROWS] * 1e9, 1)
+    instant = round(schedule.sample_instants(count)[1] * 1e9, 1)
     samples = {round(float(parts[1]), 1): float(parts[2])
                for parts in (line.split() for line in text.splitlines()) if parts[:1] == ["sample"]}
     assert samples[instant] == pytest.approx(expected, abs=1e-6)
@@ -200,8 +209,8 @@ def test_currents_reach_the_target_swings():
     values = params.read(LINEAR)
     values.update(r_reset=10e3, tau_col=100e-9)
 
-    def swing_of(current, following):
-        signal_time, reference_time = schedule.integration_times()
+    def swing_of(read, current, following):
+        signal_time, reference_time = schedule.integration_times(read)
         signal = fit.reset_charge(values, current) + current * (signal_time - 100e-9) * 1e12
         reference = fit.reset_charge(values, following) + following * (reference_time - 100e-9) * 1e12
         return 0.8 * 0.2 * (signal - reference)
@@ -210,7 +219,7 @@ def test_currents_reach_the_target_swings():
     assert currents[-1] == 0.0
     for k, wanted in enumerate(schedule.targets()):
         following = currents[k + schedule.ROWS] if k + schedule.ROWS < schedule.READS else 0.0
-        assert swing_of(currents[k], following) == pytest.approx(wanted, abs=1e-9)
+        assert swing_of(k, currents[k], following) == pytest.approx(wanted, abs=1e-9)
 
 
 def test_model_without_a_parameter_fails(tmp_path):

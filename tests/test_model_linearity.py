@@ -86,7 +86,7 @@ def test_missing_parameter_file_fails(tmp_path):
 
 def test_page_refuses_parameters_not_fitted(tmp_path):
     page = tmp_path / "linearity.rst"
-    result = run(tmp_path, "--doc", str(page), f"tt={ROOT / 'model' / 'params_tt.txt'}")
+    result = run(tmp_path, "--doc", str(page), f"tt={LINEAR}")
     assert result.returncode == 1
     assert "no parameters fitted by model.bench at tt" in result.stderr
     assert not page.exists()
