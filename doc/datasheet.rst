@@ -337,22 +337,22 @@ from the model bench's block runs at tt (run J), with the extracted array.
      - 1, 2 and 6 Cu
      - 12 Cu
      - 0.5
-     - 0.4979
+     - 0.4985
    * - 01
      - 1 and 2 Cu
      - 6 Cu
      - 1
-     - 0.9966
+     - 0.9974
    * - 10
      - 1 Cu
      - 4 Cu
      - 1.5
-     - 1.4952
+     - 1.4961
    * - 11
      - none
      - 3 Cu
      - 2
-     - 1.9930
+     - 1.9949
 
 The SHA multiplies every code's output by a further 2, so the gain from the column to the output
 is 1, 2, 3 and 4.
@@ -401,7 +401,7 @@ Corners
 The read noise is taken at 70 C at every corner, and the hold droop at ff_cold and 70 C. In the
 source column, "extracted core" means that ota_fc, cmfb_sc and gain_array are simulated from their
 extracted layout and every other block from its schematic, and "model" means the real-number
-SystemVerilog model.
+SystemVerilog model. The model's rows are judged at tt only.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -444,11 +444,11 @@ Specification rows
      - extracted core
    * - Gain ratio error, % (gain_ratio)
      - at most 0.5
-     - no figure
+     - 0.097
      - 0.166
      - 0.110
-     - no figure
-     - C, G1
+     - 0.088
+     - K
      - extracted core
    * - Column offset sigma at gain 2, mV (column_fpn)
      - at most 2.0
@@ -468,43 +468,43 @@ Specification rows
      - extracted core
    * - Phase margin, PGA at gain 0.5, deg (pm_pga)
      - at least 55
-     - 83.5
-     - no figure
+     - 83.6
+     - 87.9
      - 85.1
-     - no figure
-     - B, G2
+     - 79.7
+     - K
      - extracted core
    * - Phase margin, SHA, deg (pm_sha)
      - at least 55
      - 71.3
-     - no figure
+     - 76.1
      - 74.3
-     - no figure
-     - B, G2
+     - 65.6
+     - K
      - extracted core
    * - Phase margin, CMFB in hold, deg (pm_cmfb)
      - at least 55
      - 98.2
-     - no figure
+     - 98.7
      - 98.4
-     - no figure
-     - B, G2
+     - 98.0
+     - K
      - extracted core
    * - Read noise at gain 2 and 70 C, uV rms at the pixel node (read_noise)
      - at most 400
      - 225.3
-     - no figure
      - 219.8
-     - no figure
-     - I, G3
+     - 219.8
+     - 237.8
+     - K
      - extracted core, estimate from .noise
    * - Read noise, stretch (read_noise_stretch)
      - at most 250
      - 225.3
-     - no figure
      - 219.8
-     - no figure
-     - I, G3
+     - 219.8
+     - 237.8
+     - K
      - extracted core, estimate from .noise
    * - Analog power, mW (power)
      - at most 15 at tt
@@ -516,15 +516,16 @@ Specification rows
      - extracted core
    * - Model against transistors over the ramp, mV (model_agreement)
      - at most 2 at tt
-     - to be filled from the sign-off run
-     -
-     -
-     -
-     - sign-off run
-     - model
+     - 1.116
+     - (2.71)
+     - (1.58)
+     - (0.58)
+     - J, L
+     - model against transistors with extracted core
 
 The settling figure at tt is the same, 74.9 ns, in runs F and H. A stretch row is printed and gates
-nothing.
+nothing, and neither does a figure in parentheses. Those come from the model bench at the other
+corners (run L), whose rows are kept to tt.
 
 The project's own rows
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -584,10 +585,10 @@ The project's own rows
    * - Phase margin, PGA reset loop, deg (pm_pga_reset)
      - at least 55
      - 70.5
-     - no figure
+     - 72.2
      - 71.5
-     - no figure
-     - B, G2
+     - 67.2
+     - K
      - extracted core
    * - Output at the product's own sampling instants, mV (edge_error)
      - at most 1
@@ -642,30 +643,108 @@ The project's own rows
      -
      -
      -
-     - no figure
-     -
+     - 0.034
+     - K
      - schematic
-   * - Model's own ramp code error, LSB (model_function)
+   * - Model's ramp codes against its own column swing, LSB (model_function)
      - at most 82 at tt
-     - 16
-     -
-     -
-     -
-     - J
+     - 13.35
+     - (10.24)
+     - (10.43)
+     - (17.36)
+     - J, L
      - model
 
 The junction currents are printed signed, so a junction that never conducts shows its reverse
 leakage as a negative figure. The start-up figures at ss_hot, ss_cold and ff_cold (run E) were made
 before each column's bottom-plate gate was added, and at tt that gate left the start-up time and the
-junction currents unchanged to three digits. The hold droop has no recorded figure at ff_cold and
-70 C. The crossing runs give 0.0624 mV at ff, 3.135 V and 70 C with best-case passives and
-0.0013 mV at ss_cold and 70 C (Crossing runs). The sequencer's rows (logic_bench, logic_reset,
-flow_violations, slack_slow and slack_fast) and the drawn cells' DRC, LVS and own rows are run in
-CI and have no figure in the runs that this datasheet names.
+junction currents unchanged to three digits. The hold droop is taken at ff_cold and 70 C only, and
+the crossing runs give 0.0624 mV at ff, 3.135 V and 70 C with best-case passives and 0.0013 mV at
+ss_cold and 70 C (Crossing runs). The sequencer's rows (logic_bench, logic_reset, flow_violations,
+slack_slow and slack_fast) and the drawn cells' DRC, LVS and own rows are run in CI and have no
+figure in the runs that this datasheet names. The sequencer's bench drives the model and checks
+every strobed code against the code that the model gives for its light pattern.
+
+The planted fault sha_feedback_cap, which draws the SHA's feedback capacitors at 1.2 pF, must fail
+the model_function row. In a development run with it the fitted SHA gain fell to 1.843 and the row
+read 328 LSB.
 
 Every block bench also ran once at the crossings of the specification's ranges (slow and cold,
 fast and hot at the low supply, and each process against the opposite passives), and every row
 was met there (Crossing runs).
+
+Model
+~~~~~
+
+The model bench fits the real-number model's parameters to block runs of the pixel, the column
+hold, the PGA and the SHA at a corner, then runs the model and a transistor chain with the
+extracted core over the same light ramp. In run J it took 680 s of CPU time at tt, within the
+12 minutes that the architecture allows it. The parameters below are those of run J, and the
+PGA's gains are in the gain code table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Parameter
+     - At tt
+     - Meaning
+   * - v_reset
+     - 2.8004 V
+     - pixel node as the reset opens in the dark
+   * - r_reset
+     - 9.80 kOhm
+     - resistance of the reset device, which sets its drop with the photocurrent
+   * - i_dark
+     - 0.342 nA
+     - dark current of the pixel node
+   * - sf0, sf1, sf2, sf3
+     - 1.4659, 0.8386, -0.0064, -0.0131
+     - column level in V, sf0 + sf1 x + sf2 x^2 + sf3 x^3, with x the pixel node minus 2.5 V
+   * - tau_col
+     - 138 ns
+     - lag of the held level behind the pixel node
+   * - pedestal
+     - -0.162 mV
+     - offset of the held difference, at the column
+   * - pga_offset
+     - 0.079 mV
+     - PGA output offset
+   * - sha_gain, sha_offset
+     - 2.01042, -0.605 mV
+     - SHA gain and output offset
+
+The linearity of the chain over a ramp of 65,536 steps is recorded on the model, not on the
+transistors, because a transistor run cannot take that many reads. Run M drove the model with the
+parameters of runs J and L through whole 512-column lines at gain 2, and gave the figures below.
+The INL is taken against the pixel-node swing, as in the inl row, but these figures gate no row.
+The definitions and the runs are in the Model linearity document ("How the record is made" and
+"Results").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Model figure (run M)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Endpoint INL, % of 2 V
+     - 0.0973
+     - 0.2601
+     - 0.2839
+     - 0.0127
+   * - DNL, LSB
+     - 0.064
+     - 0.064
+     - 0.064
+     - 0.065
+   * - Code error, LSB
+     - 13.19
+     - 9.11
+     - 10.64
+     - 17.53
 
 Runs
 ~~~~
@@ -682,14 +761,6 @@ Runs
      - ``signoff sim signoff/readout.toml ramp``
      - f9610a9, 2026-12-21
      - ramp rows at every corner
-   * - B
-     - ``signoff sim signoff/readout.toml loops``
-     - f9610a9, 2026-12-21
-     - phase margins at tt
-   * - C
-     - ``signoff sim signoff/readout.toml gains``
-     - f9610a9, 2026-12-21
-     - gain ratio at ss_hot
    * - D
      - ``signoff sim signoff/readout.toml startup``
      - f9610a9, 2026-12-21
@@ -702,18 +773,6 @@ Runs
      - ``signoff sim signoff/readout.toml settle``
      - e679c0b, 2026-12-21
      - settle rows at every corner
-   * - G1
-     - ``signoff sim crossings/readout.toml gains --corner ss_cold``
-     - 44cfe00 with uncommitted changes, 2026-12-21
-     - gain ratio at ss_cold
-   * - G2
-     - ``signoff sim crossings/readout.toml loops --corner ss_cold``
-     - e679c0b with uncommitted changes, 2026-12-21
-     - phase margins at ss_cold
-   * - G3
-     - ``signoff sim crossings/readout.toml noise --corner ss_cold``
-     - 44cfe00, 2026-12-21
-     - read noise at ss_cold
    * - G4
      - ``signoff sim crossings/readout.toml startup --corner ss_cold``
      - 44cfe00 with uncommitted changes, 2026-12-21
@@ -722,18 +781,26 @@ Runs
      - ``signoff sim signoff/readout.toml settle --corner tt``
      - development run of 2026-12-22 on the working tree over fb11965
      - settle rows at tt, settling plot
-   * - I
-     - ``signoff sim signoff/readout.toml noise --corner tt``
-     - development run of 2026-12-22 on the working tree over fb11965
-     - read noise at tt, noise plot
    * - J
-     - ``signoff sim signoff/readout.toml model --corner tt``
-     - working tree of 2026-12-22, uncommitted
-     - model parameters, codes and residual plots
+     - ``signoff sim signoff/readout.toml model --corner tt``, from ``make linearity``
+     - d40e8ee, 2026-12-22
+     - model rows at tt, model parameters, codes and residual plots
+   * - K
+     - ``signoff sim signoff/readout.toml gains loops noise hold``
+     - 6f912f2, 2026-12-22
+     - gain ratio, phase margins, read noise and hold droop at every corner, noise plot
+   * - L
+     - ``signoff sim signoff/readout.toml model --corner CORNER``, from ``make linearity``
+     - d40e8ee, 2026-12-22
+     - model rows at ss_hot, ss_cold and ff_cold, for information
+   * - M
+     - ``python3 model/linearity.py`` at each corner, from ``make linearity``
+     - d40e8ee with uncommitted changes to README.md, 2026-12-22
+     - model INL, DNL and code error
 
-Runs A to F are the development runs of the README's results table, and runs G1 to G4 are listed
-in the Crossing runs document. Between e679c0b and fb11965 neither the settle and noise decks nor
-the circuits changed.
+Runs A, D, E, F, J, K and L give the figures of the README's results table, run G4 is listed in
+the Crossing runs document, and run M in the Model linearity document. Between e679c0b and
+fb11965 neither the settle deck nor the circuits changed.
 
 Plots
 -----
@@ -743,20 +810,19 @@ Plots
 
    Codes over the model bench's light ramp at gain 2 and tt, from the transistors (extracted core)
    and from the model, against the model's held column swing, with the ideal code line. Drawn by
-   tools/datasheet_plots.py from run J. In this run the model differs from the transistors by up
-   to 14.3 mV (at a swing of 0.503 V), over the specification's limit of 2 mV for the model
-   agreement row, which stays open until the sign-off run.
+   tools/datasheet_plots.py from run J. The model differs from the transistors by up to 1.116 mV
+   (at a swing of 0.500 V), within the limit of 2 mV of the model_agreement row.
 
 .. figure:: datasheet_inl.png
    :width: 600px
 
    Residual of each read with a swing of 0 to 0.5 V to the line through the first and last of
    them, in % of 2 V, from run J, drawn by tools/datasheet_plots.py. The x axis is the model's held
-   column swing, so the plot shows the chain from the column to the output. The model is linear in
-   that swing and its residual is zero. The transistors' residual (0.141 % at most) holds the
-   chain's nonlinearity and any difference between the model's held swing and the transistors'.
-   The specification's INL is taken against the pixel-node swing by the ramp bench (0.228 % at tt,
-   run A).
+   column swing, so the plot shows the chain from the column to the output. The model is nearly
+   linear in that swing, and its residual is 0.002 % at most. The transistors' residual (0.024 % at
+   most) holds the chain's nonlinearity and any difference between the model's held swing and the
+   transistors'. The specification's INL is taken against the pixel-node swing by the ramp bench
+   (0.228 % at tt, run A).
 
 .. figure:: datasheet_settle.png
    :width: 600px
@@ -770,16 +836,17 @@ Plots
 .. figure:: datasheet_noise.png
    :width: 600px
 
-   Read noise terms at gain 2, referred to the pixel node, at tt and 70 C from run I, drawn by
+   Read noise terms at gain 2, referred to the pixel node, at tt and 70 C from run K, drawn by
    tools/datasheet_plots.py. Each term is an estimate from .noise with its phase held static,
    because ngspice has no periodic noise analysis. The terms add to 225.3 uV rms.
 
 The plots are drawn again with::
 
-    python3 tools/datasheet_plots.py --model RUN_J --settle RUN_H --noise RUN_I
+    python3 tools/datasheet_plots.py --model RUN_J --settle RUN_H --noise RUN_K --out doc
 
 where each argument is the run folder of a bench at tt (spec/model/tt, spec/settle/tt and
-spec/noise/tt_temp_70 under the folder that ``signoff sim --out`` was given).
+spec/noise/tt_temp_70 under the folder that ``signoff sim --out`` was given). For run J this is
+build/linearity/tt/spec/model/tt, where ``make linearity`` leaves it.
 
 Design decisions
 ----------------
@@ -789,9 +856,9 @@ CDS and gain in one differential stage
 
 A classic 5 V chain reads the pixel's source follower through three single-ended buffers ahead
 of its gain stage. At 3.3 V the pixel's own follower already uses much of the supply. In the model
-bench's pixel runs at tt (run J) the pixel node resets to 2.792 V and the column sits at 1.710 V,
+bench's pixel runs at tt (run J) the pixel node resets to 2.800 V and the column sits at 1.717 V,
 so the in-pixel follower drops 1.08 V, and its fitted small-signal gain is 0.839. A 0.5 V swing
-takes the column down to about 1.21 V. A second follower on the column would drop another VGS with
+takes the column down to about 1.22 V. A second follower on the column would drop another VGS with
 its own body effect and multiply the swing by a second gain below 1. No run of the project
 simulates such a buffer. If it dropped as much as the pixel's follower, its output would sit near
 0.13 V at full signal, far below the 0.45 V from which the column's own cascoded sink is sized to
@@ -804,12 +871,13 @@ as the gain. The gain table is the PGA's own feedback array, so no further stage
 
 Both halves of the path see the same supply, the same clock edges and the same switch charge, and
 what they share cancels in OUTP - OUTN. The offsets that remain at tt, as fitted from the model
-bench's block runs (run J), are a pedestal of -0.41 mV referred to the column, 0.011 mV at the PGA
-output and -0.78 mV at the SHA output, and they include whatever charge injection the two halves
-do not cancel. No run of the project measures the rejection of supply noise or clock feedthrough on
-its own. The settle run at tt (run H) shows the common-mode side of it. VCM fell by 17.8 mV over
-the run and the output common modes of the PGA and the SHA started 22 and 30 mV away from VCM,
-while the output at the product's own sampling instants came within 0.151 mV of its settled level.
+bench's block runs (run J), are a pedestal of -0.162 mV referred to the column, 0.079 mV at the
+PGA output and -0.605 mV at the SHA output, and they include whatever charge injection the two
+halves do not cancel. No run of the project measures the rejection of supply noise or clock
+feedthrough on its own. The settle run at tt (run H) shows the common-mode side of it. VCM fell by
+17.8 mV over the run and the output common modes of the PGA and the SHA started 22 and 30 mV away
+from VCM, while the output at the product's own sampling instants came within 0.151 mV of its
+settled level.
 
 Reference subtraction in the SHA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -825,11 +893,12 @@ capacitor is switched to REFT on one side and REFB on the other, which gives
 Because the subtracted term is the ADC's own reference span, dark stays at code 0 for any span that
 you apply. The SHA uses the same OTA and common-mode loop as the PGA.
 
-In run J the fitted SHA gain at tt is 2.0101, and the model's fit subtracts the references with
-the same factor, half the gain times REFT - REFB. With the pedestal and offsets above, this puts
-the dark output a few mV below -1 V. The transistors' dark read in that run was -1.0054 V, about
-11 LSB below code 0, so dark reads as code 0 and a column swing of about 1.3 mV is needed before
-the code leaves 0.
+In run J the fitted SHA gain at tt is 2.0104, and the model subtracts the references with the
+same factor, half the gain times REFT - REFB. With the pedestal and offsets above, a column with
+no swing would put the output 6.3 mV below -1 V. A dark read also holds the swing of the pixel's
+dark current over its exposure, 1.4 mV at the column in the model, and the transistors' dark read
+in run J was -1.00070 V. That is 0.7 mV (about 1.4 LSB) below -1 V, the lower edge of code 0, so
+a dark pixel reads code 0, and a further column swing of about 0.3 mV takes the code out of 0.
 
 Drawn cells
 -----------
@@ -864,10 +933,8 @@ These items stay open in the pending list (signoff/pending) and are printed by e
   first pixel period of the read line, and the other samples reach their time limit. A sample needs
   about 3,000 CPU seconds against its budget of 5 CPU minutes, so in CI each sample stops at that
   budget without a figure (Design notes, "Column offset on one read line").
-- The model agreement row has no figure from a sign-off run yet. The real-number model, its bench
-  and the planted circuit fault that must move a figure of the model have not been through one.
 - The wire loads (line_load, bus_load and the bias lines) are written as plain resistors with the
   corner's sheet resistance and the kit's tc1 of 3.53e-3, because signoff's cell reader does not
-  accept the kit's Rparasitic as a device.
+  accept the kit's Rparasitic as a device. The list marks this item as a tool limitation.
 - 2x2 and 4x4 charge-sharing binning and the on-chip regulators of VRST and of the row-select level
   are later work and are not built.

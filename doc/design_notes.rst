@@ -588,6 +588,16 @@ of the differential outputs at the ADC's sampling instants. Attempts, each at tt
    far when the sample switch opens, so the held level lags the pixel node by 138 ns, not the
    follower's 107 ns.
 5. The model's column lag is fitted from those two holds instead of from the follower's column:
-   1.28 mV at the worst read, within the limit of 2 mV, with 733 s of CPU time against the
-   architecture's 12 minutes. The ramp and chain decks now step at most 50 ns between their edges,
-   which are breakpoints of their sources.
+   1.28 mV at the worst read, within the limit of 2 mV, but 733 s of CPU time against the
+   architecture's 12 minutes (720 s). The first line of the ramp now resets all four rows, as the
+   sequencer holds them in reset until it starts, so the reads begin in the second line and the
+   ramp is 20 lines instead of 23, and the chain's block run drops its 0.42 V point at gain 2. In
+   the runs of ``make linearity`` on commit d40e8ee (four corners side by side) the bench took 664
+   to 685 s, and the model agreed with the transistors to 1.116 mV at tt. The row is kept to tt;
+   the same runs gave 2.71 mV at ss_hot, 1.58 mV at ss_cold and 0.58 mV at ff_cold.
+
+With the fitted parameters the dark output lies about 0.8 mV below -1 V, so a dark pixel reads
+code 0. The sequencer's bench had sized its light pattern with its dimmest level at 2/17 of the
+brightest, which at gain 0.5 and the shortest line of its varied run gave code 0 and failed its
+own range check. Its dimmest level is now 4/19 of the brightest, and the pattern's codes run from
+10 to 3900 with neighbours at least 189 codes apart.

@@ -49,5 +49,32 @@ left out.
 Results
 -------
 
-No run is recorded yet. Run ``make linearity`` to fit the parameters at every corner and
-write the table here.
+Every figure below comes from the model with the parameters that the model bench fitted
+at that corner, not from a transistor run.
+
+=======  =======  =========  ================  ==============  ======
+Corner   INL (%)  DNL (LSB)  Code error (LSB)  Steps per code  Result
+=======  =======  =========  ================  ==============  ======
+tt       0.0973   0.064      13.19             16.0            ran
+ss_hot   0.2601   0.064      9.11              16.0            ran
+ss_cold  0.2839   0.064      10.64             16.0            ran
+ff_cold  0.0127   0.065      17.53             16.0            ran
+=======  =======  =========  ================  ==============  ======
+
+Runs
+~~~~
+
+The table was written by ``python3 model/linearity.py --doc doc/linearity.rst tt=build/linearity/tt/spec/model/tt/params.txt ss_hot=build/linearity/ss_hot/spec/model/ss_hot/params.txt ss_cold=build/linearity/ss_cold/spec/model/ss_cold/params.txt ff_cold=build/linearity/ff_cold/spec/model/ff_cold/params.txt``.
+
+- ``tt``: ``python3 model/linearity.py tt=build/linearity/tt/spec/model/tt/params.txt`` (86 s wall; commit d40e8ee with uncommitted changes to README.md, 2026-12-22).
+  The parameters are build/linearity/tt/spec/model/tt/params.txt (model parameters fitted by model.bench at tt; from the block runs in /work/main/build/linearity/tt/spec/model/tt).
+
+- ``ss_hot``: ``python3 model/linearity.py ss_hot=build/linearity/ss_hot/spec/model/ss_hot/params.txt`` (91 s wall; commit d40e8ee with uncommitted changes to README.md, 2026-12-22).
+  The parameters are build/linearity/ss_hot/spec/model/ss_hot/params.txt (model parameters fitted by model.bench at ss_hot; from the block runs in /work/main/build/linearity/ss_hot/spec/model/ss_hot).
+
+- ``ss_cold``: ``python3 model/linearity.py ss_cold=build/linearity/ss_cold/spec/model/ss_cold/params.txt`` (78 s wall; commit d40e8ee with uncommitted changes to README.md, 2026-12-22).
+  The parameters are build/linearity/ss_cold/spec/model/ss_cold/params.txt (model parameters fitted by model.bench at ss_cold; from the block runs in /work/main/build/linearity/ss_cold/spec/model/ss_cold).
+
+- ``ff_cold``: ``python3 model/linearity.py ff_cold=build/linearity/ff_cold/spec/model/ff_cold/params.txt`` (98 s wall; commit d40e8ee with uncommitted changes to README.md, 2026-12-22).
+  The parameters are build/linearity/ff_cold/spec/model/ff_cold/params.txt (model parameters fitted by model.bench at ff_cold; from the block runs in /work/main/build/linearity/ff_cold/spec/model/ff_cold).
+

@@ -20,6 +20,7 @@ from meas.data import MeasError  # noqa: E402
 from meas.inl import endpoint_inl  # noqa: E402
 from model import icarus, params  # noqa: E402
 from model.params import ModelError  # noqa: E402
+from tools.crossings import commit  # noqa: E402
 
 BENCH = ROOT / "model" / "linearity_tb.sv"
 SEQUENCER = ROOT / "rtl" / "sequencer.sv"
@@ -62,18 +63,6 @@ def header_lines(path):
             break
         lines.append(line.lstrip("# ").rstrip())
     return lines
-
-
-def commit():
-    """The commit of the run, with the tracked files that differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "no git commit"
-    changed = subprocess.run(["git", "diff", "--name-only", "HEAD"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.split()
-    if not changed:
-        return head.stdout.strip()
-    return f"{head.stdout.strip()} with uncommitted changes to {', '.join(changed)}"
 
 
 def read_reads(text):

@@ -69,7 +69,7 @@ module sequencer_tb;
   real brightest;
 
   function automatic real light_of(int column, int row);
-    return brightest * real'((5 * column + 4 * row) % LEVELS + 2) / real'(LEVELS + 1);
+    return brightest * real'((5 * column + 4 * row) % LEVELS + 4) / real'(LEVELS + 3);
   endfunction
 
   // Highest and lowest code of a light over the four gains
@@ -136,7 +136,7 @@ module sequencer_tb;
     for (int column = 0; column < STAGES; column++)
       for (int row = 0; row < 4; row++) slice.set_light(column, row, light_of(column, row));
 
-    lowest   = code_over_gains(brightest * 2.0 / (LEVELS + 1), t_reference, t_short, 1'b0);
+    lowest   = code_over_gains(brightest * 4.0 / (LEVELS + 3), t_reference, t_short, 1'b0);
     highest  = code_over_gains(brightest, t_reference, t_long, 1'b1);
     gap      = smallest_gap(t_reference, t_long);
     problems = 0;

@@ -30,7 +30,20 @@ sequencer on the 1.2 V core drives the slice through level shifters.
 
 The review of the plan and of the first cut is kept in the Design review document under doc/,
 every design failure met on the way in the Design notes beside it, and the crossing runs of the
-block benches in the Crossing runs document. The datasheet is not written yet.
+block benches in the Crossing runs document. The datasheet in doc/ describes the slice for its
+user, with its ports, operating conditions, timing and results, and the Linearity record beside it
+holds the model's INL, DNL and code error over a fine ramp at every corner.
+
+model/ holds a real-number SystemVerilog model of the slice whose equations follow the circuit: the
+pixel node's discharge and reset drop, the follower's fitted polynomial with the column's lag, the
+CDS difference with its pedestal, the PGA's gain for each code with its compression near full
+scale and its settling in P2, the SHA's 2 (VGAT - VGAC) - (REFT - REFB) with its own gain, offset
+and settling, and the ADC front end's 12-bit code. The model bench (model/bench.py, the `model`
+bench of signoff/readout.toml) fits its parameters to block runs of the pixel, the column hold, the
+PGA and the SHA at the corner it is given, runs the model in Icarus and a transistor chain of its
+own over the same light ramp, and prints the largest difference of their outputs. The sequencer's
+self-checking bench (tests/logic) drives the model with a 512-stage pointer and checks every
+strobed code against the code that the model gives for its light pattern.
 
 The drawn core (ota_fc, cmfb_sc and gain_array) is drawn by layout/draw.py from the kit's PCells
 into build/layout/, checked by its own configuration in signoff/ (DRC, LVS and one row on the
@@ -40,10 +53,14 @@ are drawn by layout/draw.py.
 
 ## Results
 
-The figures below come from development runs on 2026-12-21, every one at the named corner with the
-drawn core extracted, and `.ci/run` reruns each of them. The settle figures are
-`signoff sim signoff/readout.toml settle` runs of commit e679c0b. The ramp, loops (tt), gains
-(ss_hot) and start-up (tt) figures are `signoff sim` runs of commit f9610a9, whose circuits
+The figures below come from development runs on 2026-12-21 and 2026-12-22, every one at the named
+corner with the drawn core extracted, and `.ci/run` reruns each of them. The phase margin, gain
+ratio, read noise and hold droop figures are one `signoff sim signoff/readout.toml gains loops
+noise hold` run of commit 6f912f2 (2026-12-22). The model figures are the model bench's runs of
+`make linearity` on commit d40e8ee (2026-12-22); its rows are kept to tt, and the figures in
+parentheses, from the same runs at the other corners, gate nothing. The settle figures are
+`signoff sim signoff/readout.toml settle` runs of commit e679c0b. The ramp and start-up (tt)
+figures are `signoff sim` runs of commit f9610a9, whose circuits
 e679c0b leaves as they were: it lengthens the settle bench's column samples and has the ramp's
 generator write the instants that the ramp deck used to hold, with the same values. The start-up
 figures at ss_hot, ss_cold and ff_cold come from `signoff sim`
@@ -60,18 +77,21 @@ the start-up time at 6.98 us and the junction currents unchanged to three digits
 | Far P2 fall to next select (project) | at least 5 ns | 25.91 | 26.96 | 27.34 | 25.56 |
 | Overexposed pixel's largest gate voltage (project) | at most 3.0 V | 2.793 | 2.720 | 2.759 | 2.872 |
 | Overexposed pixel node, lowest (project) | at least 0 V | 0.505 | 0.413 | 0.374 | 0.590 |
-| Phase margins: PGA, SHA, CMFB, PGA reset (loops, tt) | at least 55 deg | 83.5, 71.3, 98.2, 70.5 | | | |
-| Gain ratio error (gains) | at most 0.5 % | | 0.166 | | |
+| Phase margins: PGA, SHA, CMFB, PGA reset (pm_pga, pm_sha, pm_cmfb, pm_pga_reset) | at least 55 deg | 83.6, 71.3, 98.2, 70.5 | 87.9, 76.1, 98.7, 72.2 | 85.1, 74.3, 98.4, 71.5 | 79.7, 65.6, 98.0, 67.2 |
+| Gain ratio error (gain_ratio) | at most 0.5 % | 0.097 | 0.166 | 0.110 | 0.088 |
+| Read noise at 70 C, estimate from .noise (read_noise, stretch 250) | at most 400 uV rms | 225.3 | 219.8 | 219.8 | 237.8 |
+| Hold droop over 135 us at 70 C (hold_droop, project, ff_cold) | at most 0.2 mV | | | | 0.034 |
+| Model against transistors over the ramp (model_agreement, tt) | at most 2 mV | 1.116 | (2.71) | (1.58) | (0.58) |
+| Model's ramp code error (model_function, project, tt) | at most 82 LSB | 13.35 | (10.24) | (10.43) | (17.36) |
 | Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 74.9 | 104.2 | 80.3 | 54.1 |
 | Output at the product's edges (edge_error, project) | at most 1 mV | 0.151 | 0.121 | 0.128 | 0.184 |
 | Far column's P2 lag (far_lag, project) | at most 5 ns | 2.46 | 3.49 | 2.98 | 1.87 |
 | Start-up time (startup) | at most 20 us | 6.98 | 7.28 | 7.13 | 6.62 |
 | Forward junction current at power-up, REFT and REFB (project) | at most 0.001 mA | 2.9e-10, 2.7e-10 | 1.0e-7, 2.4e-8 | 6.9e-12, 6.6e-12 | 7.6e-12, 7.2e-12 |
 
-The noise, hold, logic and flow rows and the drawn cells' own rows are run by `.ci/run`. The
-column FPN row has no figure, because no sample of the fpn bench finishes within its limit (Design
-notes, "Column offset on one read line"). It stays open in signoff/pending with the real-number
-model, which does not exist yet. The edge error at ss_hot, 1.37 mV before, came from the settle
+The logic and flow rows and the drawn cells' own rows are run by `.ci/run`. The column FPN row has
+no figure, because no sample of the fpn bench finishes within its limit (Design notes, "Column
+offset on one read line"), and it stays open in signoff/pending. The edge error at ss_hot, 1.37 mV before, came from the settle
 bench's own 400 ns column samples, not from the circuit (Design notes, "PGA settling on the real
 column", attempt 3). The codes of the ramp at tt against the light are
 in doc/ramp_tt.png, drawn by meas.demo (as `make demo` does) from the tt run of the table.
@@ -97,6 +117,7 @@ numpy, pytest, matplotlib, gdstk and the klayout module (0.30.8).
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | Draws the core cells into build/layout/ and their plots into doc/ |
 | `make crossings` | Runs the block benches at the crossings of the specification's ranges and writes doc/crossings.rst (outside CI) |
+| `make linearity` | Runs the model bench at every corner, then the model over a fine ramp of a full 512-column line at each corner's parameters, and writes doc/linearity.rst (outside CI) |
 
 `make gmid` writes the gm/ID tables from which the devices are sized, `make logic` and
 `make flow` run the sequencer's bench and its OpenROAD flow on their own, and `make bench-inputs`
