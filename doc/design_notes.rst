@@ -369,6 +369,12 @@ Where the slice benches spend their time, and what was changed (development runs
   development ramp earlier the same day. The ramp's limit is now 60 minutes and the fpn samples,
   which cannot finish, stop after their 5-minute budget instead of holding three cores for 30.
 
+- ``.ci/run`` on a clean clone of commit 9bb34c4 (2026-12-22, eight cores) took 65 minutes and
+  ended green with column_fpn the only open row. The four ramps took 1,981 to 2,064 s, which set
+  the run's length. The model bench took 752 s of CPU time at tt, and 775 s under the planted SHA
+  fault, against its 720 s, while the four ramps ran beside it; in the runs of ``make linearity``
+  on commit d40e8ee, four model benches side by side, it took 664 to 685 s.
+
 Column offset on one read line
 ------------------------------
 
