@@ -60,7 +60,7 @@ vlight light_gain 0 4.2e-3
 xslice vdda 0 vddd vrst ibias reft refb pd0_3 pd0_2 pd0_1 pd0_0 outp outn
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n busp busn vbn vbc vcm sel_1 readout_slice
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n busp busn vbn vbc vcm vae sel_1 readout_slice
 
 * ADC front end, tracking in P1 of the sequencer, shifted to 3.3 V at the bench
 etrk trk 0 p1 0 {vdd/vddd}

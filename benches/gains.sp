@@ -9,6 +9,8 @@ vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 1
+vrst vrst_s 0 {vrst}
+rrst vrst_s vrst 10
 vreft reft_s 0 {reft}
 rreft reft_s reft 50
 vrefb refb_s 0 {refb}
@@ -87,7 +89,7 @@ rkrbs xidle.bs 0 1e9
 rkrbr xidle.br 0 1e9
 rkrcs xidle.cs colr 1e9
 rkrcr xidle.cr colr 1e9
-xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn vbc vdda 0 bias
 xpga busp busn pgap pgan vcm ib_pga p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b en2 en2b en6 en6b vdda 0 pga_cds
 xsha pgap pgan outp outn vcm reft refb ib_sha p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 sha
 xadc outp outn smp_p smp_n p1e p1eb vdda 0 adc_frontend

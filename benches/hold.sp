@@ -15,7 +15,7 @@ vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
 
 * references and column bias lines from the bias block, OTA currents into bench loads
-xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn vbc vdda 0 bias
 rpga ib_pga 0 10k
 rsha ib_sha 0 10k
 
@@ -50,7 +50,7 @@ vlow low 0 0
 vclr clrn 0 {vddd}
 
 xcol pd3 pd2 pd1 pd0 rstb rstb rstb rstb0 low low low row0 shs shr shb cbias low
-+ low clrn low selo busp busn vbn vbc vrst vcm vddd vdda 0 column
++ low clrn low selo busp busn vbn vbc vrst vcm vae vddd vdda 0 column
 
 .option method=gear reltol=1e-4
 .control

@@ -8,6 +8,8 @@ rdda vdda_s vdda 0.5
 vss vssa 0 0
 vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 1
+vrst vrst_s vssa {vrst}
+rrst vrst_s vrst 10
 vreft reft_s 0 {reft}
 rreft reft_s reft 50
 vrefb refb_s 0 {refb}
@@ -15,7 +17,7 @@ rrefb refb_s refb 50
 ibias ibias_s ibias {ibias}
 vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
-xbias ibias vcm ib_pga ib_sha vbn_col vbc_col vdda vssa bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn_col vbc_col vdda vssa bias
 * gate load of the 512 column sinks
 xcgbn vbn_col vssa cparasitic c=15p
 xcgbc vbc_col vssa cparasitic c=5p

@@ -9,7 +9,7 @@ rrst vrst_s vrst 10
 ibias ibias_s ibias {ibias}
 vibias vdda ibias_s 0
 ribias vdda ibias_s 100meg
-xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn vbc vdda 0 bias
 
 * row, column bias and sample line on, 50 Ohm each
 vrow row_s 0 {vdd}
@@ -92,16 +92,19 @@ rshbc shbc_s shbc 50
 vshsc shsc_s 0 pwl(0 0 1.5u 0 1.501u {vdd} 5.003u {vdd} 5.004u 0)
 rshsc shsc_s shsc 50
 
-* clamp under the direct beam, 5 uA, reset off
+* clamp under the direct beam, 5 uA, reset off, and the column clamp on as in SHR
 vbeam beam 0 0.4008
 xpdc pdc beam 0 photodiode
 xpixc pdc colc vdda row vrst vcm vdda 0 pixel_3t
 xbiasc2 colc cbias vbn vbc 0 column_bias
+xclampc colc shs vae vdda 0 column_clamp
 
 .control
 op
 let clamp = v(pdc)
 echo "v_clamp = $&clamp"
+let floor = v(colc)
+echo "v_reference_floor = $&floor"
 dc vpdf 1.8 2.9 0.005
 wrdata follower_dc.txt v(colf)
 set wr_singlescale

@@ -42,7 +42,7 @@ xpd3 pd3 light3 0 photodiode
 
 * column hold and transfer, bus, references, PGA, SHA, ADC
 xcol pd3 pd2 pd1 pd0 rstb3 rstb2 rstb1 rstb0 row3 row2 row1 row0 shs shr shb cbias p2 clk clrn selin selo
-+ busp_c busn_c vbn vbc vrst vcm vddd vdda 0 column
++ busp_c busn_c vbn vbc vrst vcm vae vddd vdda 0 column
 xbus busp_c busn_c busp busn 0 bus_load
 
 * the other 511 columns: one replica at the column end of the bus, never selected, sampling its
@@ -58,7 +58,7 @@ rkrbs xidle.bs 0 1e9
 rkrbr xidle.br 0 1e9
 rkrcs xidle.cs colr 1e9
 rkrcr xidle.cr colr 1e9
-xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn vbc vdda 0 bias
 xpga busp busn pgap pgan vcm ib_pga p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b en2 en2b en6 en6b vdda 0 pga_cds
 xsha pgap pgan outp outn vcm reft refb ib_sha p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 sha
 xadc outp outn smp_p smp_n p1e p1eb vdda 0 adc_frontend

@@ -89,15 +89,15 @@ rset xcol.xsh.xff.net5 selset 1k noisy=0
 
 * column, 511 idle columns on the bus, bus, bias, PGA, SHA, ADC
 xcol pd3 pd2 pd1 pd0 rstb rstb rstb rstb0 low low low row0 shs shr shb cbias p2
-+ low clrn selin selo busp_c busn_c vbn vbc vrst vcm vddd vdda 0 column
++ low clrn selin selo busp_c busn_c vbn vbc vrst vcm vae vddd vdda 0 column
 xrep pdr3 pdr2 pdr1 pdr0 rstb rstb rstb rstb low low low row0 shs shr shb cbias p2
-+ low low low selr busp_c busn_c vbn vbc vrst vcm vddd vdda 0 column copies=511
++ low low low selr busp_c busn_c vbn vbc vrst vcm vae vddd vdda 0 column copies=511
 xpdr0 pdr0 low 0 photodiode copies=511
 xpdr1 pdr1 low 0 photodiode copies=511
 xpdr2 pdr2 low 0 photodiode copies=511
 xpdr3 pdr3 low 0 photodiode copies=511
 xbus busp_c busn_c busp busn 0 bus_load
-xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn vbc vdda 0 bias
 xpga busp busn pgap pgan vcm ib_pga p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b en2 en2b en6 en6b vdda 0 pga_cds
 xsha pgap pgan outp outn vcm reft refb ib_sha p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 sha
 xadc outp outn smp_p smp_n p1e p1eb vdda 0 adc_frontend

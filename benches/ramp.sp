@@ -71,15 +71,15 @@ xpd15 pd15 light_r3c3 0 photodiode
 xslice vdda 0 vddd vrst ibias reft refb pd3 pd2 pd1 pd0 outp outn
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gainq1 gainq0
 + rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n busp busn vbn vbc vcm sel_1 readout_slice
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n busp busn vbn vbc vcm vae sel_1 readout_slice
 
 * columns 1 to 3 on the pointer chain, each its own instance for its own mismatch
 xcol1 pd7 pd6 pd5 pd4 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n sel_1 sel_2 busp busn vbn vbc vrst vcm vddd vdda 0 column
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n sel_1 sel_2 busp busn vbn vbc vrst vcm vae vddd vdda 0 column
 xcol2 pd11 pd10 pd9 pd8 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n sel_2 sel_3 busp busn vbn vbc vrst vcm vddd vdda 0 column
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n sel_2 sel_3 busp busn vbn vbc vrst vcm vae vddd vdda 0 column
 xcol3 pd15 pd14 pd13 pd12 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n sel_3 sel_4 busp busn vbn vbc vrst vcm vddd vdda 0 column
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n sel_3 sel_4 busp busn vbn vbc vrst vcm vae vddd vdda 0 column
 
 * the other 508 columns: one replica under column 0's light, never selected
 xpdr0 pdr0 light_r0c0 0 photodiode copies=508
@@ -87,7 +87,7 @@ xpdr1 pdr1 light_r1c0 0 photodiode copies=508
 xpdr2 pdr2 light_r2c0 0 photodiode copies=508
 xpdr3 pdr3 light_r3c0 0 photodiode copies=508
 xrep pdr3 pdr2 pdr1 pdr0 rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0
-+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n 0 sel_r busp busn vbn vbc vrst vcm vddd vdda 0 column copies=508
++ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n 0 sel_r busp busn vbn vbc vrst vcm vae vddd vdda 0 column copies=508
 
 * ADC front end, tracking in P1 of the sequencer, shifted to 3.3 V at the bench
 etrk trk 0 p1 0 {vdd/vddd}

@@ -37,6 +37,8 @@ vdda vdda_s 0 pwl(0 0 {tramp} {vdd})
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 pwl(0 0 {tramp} {vddd})
 rddd vddd_s vddd 1
+vrst vrst_s 0 pwl(0 0 {tramp} {vrst})
+rrst vrst_s vrst 10
 vreft reft_s 0 pwl(0 0 {tramp} {reft})
 rreft reft_s reft 50
 vrefb refb_s 0 pwl(0 0 {tramp} {refb})
@@ -120,7 +122,7 @@ xrep col_rep busp_col busn_col shs_far shr_far shb_far p2_far col_clk_far col_cl
 
 * bus, bias, PGA, SHA and the ADC front end
 xbus busp_col busn_col busp busn 0 bus_load
-xbias ibias vcm ib_pga ib_sha vbn_col vbc_col vdda 0 bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn_col vbc_col vdda 0 bias
 xpga busp busn pgap pgan vcm ib_pga p1_hv p1b_hv p1e_hv p1eb_hv p2_hv p2b_hv p2e_hv p2eb_hv
 + en1 en1b en2 en2b en6 en6b vdda 0 pga_cds
 xsha pgap pgan outp outn vcm reft refb ib_sha p1_hv p1b_hv p1e_hv p1eb_hv p2_hv p2b_hv p2e_hv p2eb_hv

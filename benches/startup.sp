@@ -64,9 +64,9 @@ xpd3 pd3 low 0 photodiode
 
 * column, bus, bias, PGA, SHA, ADC; OTA bias currents through 0 V sources
 xcol pd3 pd2 pd1 pd0 hi hi hi hi low low low hi hi low hi hi p2
-+ low low low selo busp_c busn_c vbn vbc vrst vcm vddd vdda 0 column
++ low low low selo busp_c busn_c vbn vbc vrst vcm vae vddd vdda 0 column
 xbus busp_c busn_c busp busn 0 bus_load
-xbias ibias vcm ib_pga ib_sha vbn vbc vdda 0 bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn vbc vdda 0 bias
 vibp ib_pga ib_pga_o 0
 vibs ib_sha ib_sha_o 0
 xpga busp busn pgap pgan vcm ib_pga_o p1 p1b p1e p1eb p2 p2b p2e p2eb low hi low hi low hi vdda 0 pga_cds

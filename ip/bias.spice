@@ -1,5 +1,5 @@
-* bias currents, column bias lines and VCM
-.subckt bias ibias vcm ib_pga ib_sha vbn_col vbc_col vdda vssa
+* bias currents, column bias lines, VCM and VAE
+.subckt bias ibias vrst vcm vae ib_pga ib_sha vbn_col vbc_col vdda vssa
 
 * reference from IBIAS
 xmn0 ibias ibias vssa vssa sg13_hv_nmos w=32u l=4u  $ gm/ID 10 at 10 uA
@@ -24,4 +24,12 @@ xcbc vbc_col vssa cap_cmim w=57.68u l=57.68u
 xrt vdda vcm vssa rppd w=1u l=259u  $ 66.7 kOhm
 xrb vcm vssa vssa rppd w=1u l=168u  $ 43.3 kOhm, VCM = 0.394 VDDA
 xcvcm vcm vssa cap_cmim w=81.6u l=81.6u  $ 10 pF
+
+* VAE, the column clamp level, as 0.8 VRST from five equal rhigh units, so it follows the reset level
+xra0 vrst vae vssa rhigh w=0.5u l=50u  $ about 160 kOhm a unit, 3.5 uA from VRST
+xra1 vae vae1 vssa rhigh w=0.5u l=50u
+xra2 vae1 vae2 vssa rhigh w=0.5u l=50u
+xra3 vae2 vae3 vssa rhigh w=0.5u l=50u
+xra4 vae3 vssa vssa rhigh w=0.5u l=50u
+xcvae vae vssa cap_cmim w=36.4u l=36.4u  $ 2 pF against the column clamps' gate charge
 .ends bias

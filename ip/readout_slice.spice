@@ -2,7 +2,8 @@
 .subckt readout_slice vdda vssa vddd vrst ibias reft refb pd3 pd2 pd1 pd0 outp outn
 + rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clk col_clr sel_in p1 p2 gain1 gain0
 + arr_rst_b3 arr_rst_b2 arr_rst_b1 arr_rst_b0 arr_row3 arr_row2 arr_row1 arr_row0
-+ arr_shs arr_shr arr_shb arr_cbias arr_p2 arr_col_clk arr_col_clr_n arr_busp arr_busn arr_vbn arr_vbc arr_vcm sel_out
++ arr_shs arr_shr arr_shb arr_cbias arr_p2 arr_col_clk arr_col_clr_n arr_busp arr_busn arr_vbn arr_vbc arr_vcm arr_vae
++ sel_out
 * line drivers
 xdrv rst3 rst2 rst1 rst0 row3 row2 row1 row0 shs shr shb cbias col_clr p1 p2 gain1 gain0
 + drv_rst_b3 drv_rst_b2 drv_rst_b1 drv_rst_b0 drv_row3 drv_row2 drv_row1 drv_row0
@@ -46,17 +47,20 @@ xcvbcb arr_vbc vssa cparasitic c=2.2p
 xcvcma vcm vssa cparasitic c=2.2p
 rvcm vcm arr_vcm r={25600*rsh_metal} tc1=3.53e-3
 xcvcmb arr_vcm vssa cparasitic c=2.2p
+xcvaea vae vssa cparasitic c=2.2p
+rvae vae arr_vae r={25600*rsh_metal} tc1=3.53e-3
+xcvaeb arr_vae vssa cparasitic c=2.2p
 
 * stage 0 of the column array
 xcol0 pd3 pd2 pd1 pd0 arr_rst_b3 arr_rst_b2 arr_rst_b1 arr_rst_b0 arr_row3 arr_row2 arr_row1 arr_row0
 + arr_shs arr_shr arr_shb arr_cbias arr_p2 arr_col_clk arr_col_clr_n sel_in sel_out arr_busp arr_busn
-+ arr_vbn arr_vbc vrst arr_vcm vddd vdda vssa column
++ arr_vbn arr_vbc vrst arr_vcm arr_vae vddd vdda vssa column
 
 * bus to the PGA
 xbus arr_busp arr_busn busp busn vssa bus_load
 
 * references and bias
-xbias ibias vcm ib_pga ib_sha vbn_src vbc_src vdda vssa bias
+xbias ibias vrst vcm vae ib_pga ib_sha vbn_src vbc_src vdda vssa bias
 
 * CDS and gain stage
 xpga busp busn pgap pgan vcm ib_pga p1_hv p1b_hv p1e_hv p1eb_hv p2_hv p2b_hv p2e_hv p2eb_hv

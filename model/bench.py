@@ -96,14 +96,15 @@ def pixel_swing(values, read, current, following):
 
 
 def pixel_parameters(folder, header, netlist):
-    """Follower, photodiode, reset drop, clamp and column lag from the pixel's own runs."""
+    """Follower, photodiode, reset drop, clamps and column lag from the pixel's own runs."""
     # A light that takes the node 0.8 V down in the 8 us after the release covers the ramp's range
     top_current = 0.5e-6
     deck = prepare("benches/model_pixel.sp", folder, header, netlist,
                    {"light_level": top_current / schedule.RESPONSIVITY,
                     "light_ramp": RAMP_CURRENT / schedule.RESPONSIVITY})
     log = simulate(deck, folder)
-    values = {"responsivity": schedule.RESPONSIVITY, "v_clamp": figure(log, "v_clamp")}
+    values = {"responsivity": schedule.RESPONSIVITY, "v_clamp": figure(log, "v_clamp"),
+              "v_reference_floor": figure(log, "v_reference_floor")}
 
     # Reset level and dark current of the dark pixel, then the lit pixel's discharge, both from the
     # release at 1 us

@@ -7,6 +7,7 @@ from pathlib import Path
 # Every parameter of model/readout_model_pkg.sv, in the order written
 NAMES = [
     "responsivity", "i_dark", "v_reset", "r_reset", "pd1", "pd2", "pd3", "v_clamp",
+    "v_reference_floor",
     "sf0", "sf1", "sf2", "sf3", "tau_col", "pedestal", "pedestal_level",
     "pga_gain0", "pga_gain1", "pga_gain2", "pga_gain3", "pga_offset",
     "pga_compress", "pga_compress_scale", "tau_pga",

@@ -14,6 +14,7 @@ package readout_model_pkg;
   real r_reset;        // reset device's resistance to the photocurrent, which starts the node lower, Ohm
   real pd1, pd2, pd3;  // pixel node against collected charge, V/pC^n
   real v_clamp;        // lowest pixel node, held by the clamp, V
+  real v_reference_floor;  // lowest reference sample, held by the column clamp in SHR, V
   real sf0, sf1, sf2, sf3;  // follower: column level against (pixel node - 2.5 V), V/V^n
   real tau_col;        // column lag behind the pixel node while it integrates, s
   real pedestal;       // held reference minus held signal at zero swing, V at the column
@@ -45,6 +46,7 @@ package readout_model_pkg;
     pd2          = take("pd2");
     pd3          = take("pd3");
     v_clamp      = take("v_clamp");
+    v_reference_floor = take("v_reference_floor");
     sf0          = take("sf0");
     sf1          = take("sf1");
     sf2          = take("sf2");
@@ -99,6 +101,11 @@ package readout_model_pkg;
     endcase
   endfunction
 
+  // Reference sample: the column clamp holds it at its floor while SHR is high
+  function automatic real reference_level(real v_column);
+    return v_column < v_reference_floor ? v_reference_floor : v_column;
+  endfunction
+
   // Held difference of a column as its transfer delivers it
   function automatic real held_difference(real v_reference, real v_signal);
     return v_reference - v_signal + pedestal + pedestal_level * (v_reference - follower(v_reset));
@@ -134,7 +141,7 @@ package readout_model_pkg;
   function automatic int pixel_code(real light, real t_reference, real t_signal, int code);
     real current, v_ref, v_sig;
     current = responsivity * light;
-    v_ref   = follower(pixel_node(reset_charge(current) + (current + i_dark) * (t_reference - tau_col)));
+    v_ref   = reference_level(follower(pixel_node(reset_charge(current) + (current + i_dark) * (t_reference - tau_col))));
     v_sig   = follower(pixel_node(reset_charge(current) + (current + i_dark) * (t_signal - tau_col)));
     return adc_code(sha_output(pga_output(held_difference(v_ref, v_sig), code, 1.0), 1.0));
   endfunction

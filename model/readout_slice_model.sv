@@ -111,7 +111,7 @@ module readout_slice_model
 
   always @(negedge SHR)
     for (int column = 0; column < STAGES; column++) begin
-      held_reference[column] = column_level(column);
+      held_reference[column] = reference_level(column_level(column));
       transferred[column]    = 1'b0;
     end
 

@@ -197,6 +197,28 @@ def test_model_ramp_gives_the_linear_answer(tmp_path):
     assert samples[instant] == pytest.approx(expected, abs=1e-6)
 
 
+# An overexposed pixel under a beam held through the dump: its node reaches the clamp within the
+# reference sample, so without the column clamp's floor the reference falls onto the signal
+@pytest.mark.parametrize("floor, expected", [(1.0, 2 * (2 * (1.0 - (1.4 + 0.8 * (0.5 - 2.5)))) - 1.0),
+                                             (-10.0, -1.0)])
+def test_overexposed_reference_stays_at_the_floor(tmp_path, floor, expected):
+    values = params.read(LINEAR)
+    values.update(v_reference_floor=floor)
+    count = schedule.ROWS + 1
+    events = schedule.events(count)
+    (tmp_path / "events.txt").write_text("".join(f"{t * 1e9:.4f} {line} {level}\n" for t, line, level in events))
+    light = 5e-6 / values["responsivity"]
+    (tmp_path / "light.txt").write_text(f"0.0000 0 {light:.9g}\n")
+    vvp = icarus.compile_bench(ROOT / "model" / "ramp_tb.sv", "ramp_tb", tmp_path / "ramp.vvp")
+    text = icarus.simulate(vvp, values, [f"+events={tmp_path / 'events.txt'}", f"+light={tmp_path / 'light.txt'}"])
+
+    instant = round(schedule.sample_instants(count)[1] * 1e9, 1)
+    samples = {round(float(parts[1]), 1): (float(parts[2]), int(parts[3]))
+               for parts in (line.split() for line in text.splitlines()) if parts[:1] == ["sample"]}
+    assert samples[instant][0] == pytest.approx(expected, abs=1e-6)
+    assert samples[instant][1] == (4095 if expected > 1.0 else 0)
+
+
 def test_reset_drop_starts_the_node_lower():
     values = params.read(LINEAR)
     values.update(r_reset=10e3)

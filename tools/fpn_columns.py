@@ -19,7 +19,7 @@ READ_ROW = 1
 SENSOR_COLUMNS = 512
 LINES = ("rst_b3 rst_b2 rst_b1 rst_b0 row_hv3 row_hv2 row_hv1 row_hv0\n"
          "+ shs_hv shr_hv shb_hv cbias_hv p2_col col_clk_far col_clr_n")
-TAIL = "busp busn vbn vbc vrst vcm vddd vdda 0"
+TAIL = "busp busn vbn vbc vrst vcm vae vddd vdda 0"
 
 
 def main():
