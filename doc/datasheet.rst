@@ -23,7 +23,9 @@ Block diagram
       |
     pixel_3t x4 --COL--+-- column_bias (3 uA, cascoded, on during the dump)
       (PMOS reset,     |
-       NMOS clamp)     +-- column_sh: CHS, CHR (4 pF each), sampled against VSSA
+       NMOS clamp)     +-- column_clamp (holds COL at a pixel node of VAE during SHR)
+                       |
+                       +-- column_sh: CHS, CHR (4 pF each), sampled against VSSA
                                  |  SEL_k and P2 (column pointer stage k)
                                  v
              BUSP/BUSN (51.2 mm, shielded, the 511 other columns hang on it)
@@ -35,7 +37,7 @@ Block diagram
                            OUTP/OUTN, +/-1 V around VCM = 1.3 V --> ADC
 
     sequencer (1.2 V, MCLK 80 MHz) --> drivers (level shifters and buffers, 3.3 V) --> switches
-    bias: IBIAS 10 uA --> column bias lines, OTA bias currents, VCM, clamp level
+    bias: IBIAS 10 uA --> column bias lines, OTA bias currents, VCM, and VAE from VRST
 
 Operation
 ---------
@@ -64,6 +66,13 @@ reset, so the first read of each row integrates from a reset.
 Under the direct beam an NMOS clamp with its gate at VCM holds the pixel node near 0.5 V (0.522 V
 at tt in the pixel runs of run J), so no gate oxide sees more than 3.0 V.
 
+A pixel that stays in the beam through its dump falls from its reset level to its clamp within the
+reference sample (about 1 V/us at 5 uA), so its reset level would land on its signal level and the
+read would come out dark. While SHR is high, column_clamp therefore holds each column at the level
+that a pixel node at VAE gives. VAE is 0.8 VRST (2.24 V), 0.56 V below the reset level, so the
+clamp stays off for every pixel in range. An overexposed read keeps at least 1.18 V of VR - VS and
+reads code 4095 at gain 2 (run N).
+
 Transfer function
 ~~~~~~~~~~~~~~~~~
 
@@ -75,7 +84,8 @@ With VR and VS the column levels held on CHR and CHS, the output is
     code        = floor((OUTP - OUTN + (REFT - REFB)) / (2 * (REFT - REFB)) * 4096)
 
 with the code clipped to 0..4095. A dark pixel reads code 0, and full scale (code 4095) is reached
-at a column swing of (REFT - REFB)/G, 0.5 V at gain 2. The testbenches judge each code against
+at a column swing of (REFT - REFB)/G, 0.5 V at gain 2. Light above full scale reads 4095 at gain 2,
+also when it stays on through the reference sample. The testbenches judge each code against
 4096 * G * (VR - VS) / (REFT - REFB), unclipped.
 
 Ports
@@ -96,7 +106,7 @@ Ports
      - 1.2 V side of the level shifters, the pointer flip-flop and the gain decoder
    * - VRST
      - input
-     - pixel reset level, 2.8 V, also the n-well of the reset PMOS
+     - pixel reset level, 2.8 V, also the n-well of the reset PMOS and the top of the VAE divider
    * - IBIAS
      - input
      - 10 uA reference current into the slice
@@ -116,7 +126,7 @@ Ports
        ARR_COL_CLR_N
      - output
      - far ends of the column-wide control lines, where the other 511 columns attach
-   * - ARR_BUSP, ARR_BUSN, ARR_VBN, ARR_VBC, ARR_VCM
+   * - ARR_BUSP, ARR_BUSN, ARR_VBN, ARR_VBC, ARR_VCM, ARR_VAE
      - inout
      - column ends of the bus and of the bias lines, where the other columns attach
    * - SEL_OUT
@@ -212,7 +222,8 @@ Operating conditions
      -
      - 200 Ohm and 2 pF a side, tracking in P1 (the benches' ADC front end)
 
-VCM is made inside the slice as 0.394 VDDA (1.3 V at 3.3 V). At the top of the supply range VDDA is
+VCM is made inside the slice as 0.394 VDDA (1.3 V at 3.3 V), and the column clamp level VAE as
+0.8 VRST by a divider that draws about 3.5 uA from VRST. At the top of the supply range VDDA is
 3.465 V, 5 % above the kit's largest VGS for the sg13_hv devices. Every gate that sees VDDA
 therefore uses L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
 
@@ -420,10 +431,10 @@ Specification rows
      - Source
    * - Illumination ramp code error, LSB (function_tt, function)
      - at most 82
-     - 12.36
-     - 9.60
-     - 9.81
-     - 15.01
+     - 12.62
+     - 9.86
+     - 9.09
+     - 15.27
      - A
      - extracted core
    * - Endpoint INL at gain 2, % of 2 V (inl)
@@ -508,19 +519,19 @@ Specification rows
      - extracted core, estimate from .noise
    * - Analog power, mW (power)
      - at most 15 at tt
-     - 13.84
-     - 13.05
-     - 13.05
-     - 14.67
+     - 13.85
+     - 13.07
+     - 13.06
+     - 14.68
      - A
      - extracted core
    * - Model against transistors over the ramp, mV (model_agreement)
      - at most 2 at tt
-     - 1.116
+     - 1.147
      - (2.71)
      - (1.58)
      - (0.58)
-     - J, L
+     - P, L
      - model against transistors with extracted core
 
 The settling figure at tt is the same, 74.9 ns, in runs F and H. A stretch row is printed and gates
@@ -581,6 +592,15 @@ The project's own rows
      - 0.374
      - 0.590
      - A
+     - extracted core
+   * - Lowest code of four overexposed reads at gain 2, 1 to 50 uA held through the dump
+       (overexposed_code)
+     - at least 4095
+     - 4095
+     - 4095
+     - 4095
+     - 4095
+     - N
      - extracted core
    * - Phase margin, PGA reset loop, deg (pm_pga_reset)
      - at least 55
@@ -652,7 +672,7 @@ The project's own rows
      - (10.24)
      - (10.43)
      - (17.36)
-     - J, L
+     - P, L
      - model
 
 The junction currents are printed signed, so a junction that never conducts shows its reverse
@@ -704,6 +724,9 @@ PGA's gains are in the gain code table.
    * - tau_col
      - 138 ns
      - lag of the held level behind the pixel node
+   * - v_reference_floor
+     - 1.2369 V (run P)
+     - lowest reference sample, the column level at which column_clamp holds it in SHR
    * - pedestal
      - -0.162 mV
      - offset of the held difference, at the column
@@ -758,8 +781,9 @@ Runs
      - Commit and date
      - Figures
    * - A
-     - ``signoff sim signoff/readout.toml ramp``
-     - f9610a9, 2026-12-21
+     - ``signoff sim signoff/readout.toml ramp --corner tt``, then
+       ``--corner ss_hot,ss_cold,ff_cold``
+     - the circuits of 8bae72c, 2026-12-22
      - ramp rows at every corner
    * - D
      - ``signoff sim signoff/readout.toml startup``
@@ -797,10 +821,22 @@ Runs
      - ``python3 model/linearity.py`` at each corner, from ``make linearity``
      - d40e8ee with uncommitted changes to README.md, 2026-12-22
      - model INL, DNL and code error
+   * - N
+     - ``signoff sim signoff/readout.toml overexposure``
+     - 8bae72c, 2026-12-22
+     - overexposed codes at every corner
+   * - P
+     - ``signoff sim signoff/readout.toml model --corner tt``
+     - 8bae72c, 2026-12-22
+     - model rows at tt, v_reference_floor
 
-Runs A, D, E, F, J, K and L give the figures of the README's results table, run G4 is listed in
-the Crossing runs document, and run M in the Model linearity document. Between e679c0b and
-fb11965 neither the settle deck nor the circuits changed.
+Runs A, D, E, F, J, K, L, N and P give the figures of the README's results table, run G4 is listed
+in the Crossing runs document, and run M in the Model linearity document. Between e679c0b and
+fb11965 neither the settle deck nor the circuits changed. Commit 8bae72c added the column clamp
+after runs D to M. On its circuits, development runs at tt of the settle, gains, loops, noise and
+startup benches, and of the hold bench at ff_cold, repeated the figures of runs D, F and K to the
+digits shown, except the gain ratio error at tt (0.095 % against 0.097 %). The same startup run
+printed -3.5e-17 mA for the pixel junction at tt, where the table has no figure.
 
 Plots
 -----
@@ -938,3 +974,5 @@ These items stay open in the pending list (signoff/pending) and are printed by e
   accept the kit's Rparasitic as a device. The list marks this item as a tool limitation.
 - 2x2 and 4x4 charge-sharing binning and the on-chip regulators of VRST and of the row-select level
   are later work and are not built.
+- The architecture gives the overexposure bench no CPU budget, so the CI's CPU report prints its
+  runs without one.

@@ -607,3 +607,50 @@ code 0. The sequencer's bench had sized its light pattern with its dimmest level
 brightest, which at gain 0.5 and the shortest line of its varied run gave code 0 and failed its
 own range check. Its dimmest level is now 4/19 of the brightest, and the pattern's codes run from
 10 to 3900 with neighbours at least 189 codes apart.
+
+Overexposed pixel read as dark
+------------------------------
+
+A pixel that stays in the direct beam through its dump read near code 0 instead of 4095. The
+reference sample (SHR, ticks 284 to 484) ends 2.5 us after the reset opens, and under 5 uA the
+pixel node falls about 1 V/us from 2.8 V, so it reached its clamp before SHR closed. The column's
+reset level then landed on its signal level and VR - VS went to about zero. Any photocurrent that
+takes the node down by more than about 1.45 V within those 2.5 us folds the read back toward code
+0. The ramp bench did not show it, because the light of its overexposed pixel changes inside RST,
+so that pixel's reference never sees the beam, and the function rows judge each code against its
+own held VR - VS, which collapses together with the code.
+
+The overexposure bench reads four columns held at 1, 3, 5 and 50 uA from power-up to the end of
+the dump at gain 2, through the slice's own drivers, with the 508 other columns under the 5 uA of
+column 0, and the project row overexposed_code holds its lowest code to 4095. On the circuits of
+commit f728c40 it read codes 176, 4095, 4095 and 0 at tt (column swings of 0.022, 1.285, 0.519
+and 0.000 V), a lowest code of 0 at ss_hot and ff_cold, and it stopped with "timestep too small"
+at ss_cold in the last read line (development runs, 2026-12-22).
+
+The fix is column_clamp, an NMOS follower of the pixel follower's size with an enable on SHR, which
+holds each column during the reference sample at the level that a pixel node at VAE gives. VAE is
+0.8 VRST (2.24 V), made in the bias block by a divider of five equal rhigh units (3.5 uA from VRST
+at tt), so it follows the reset level, and it reaches the columns as a static bias line like VCM.
+A development DC sweep of the pixel with its sink and the clamp (not kept in the project), at tt,
+ss_hot, ss_cold, ff_cold and ff at 70 C and 3.135 V, put the clamped column at 1.18 to 1.29 V
+against a reset level of 1.64 to 1.76 V, and the clamp moved that reset level by 0.25 uV at most.
+
+Attempts, each with ``signoff sim`` on 2026-12-22:
+
+1. The enable on the drain side, the bench with the ramp's relative tolerance of 1e-3 and 1 fF on
+   every node (cshunt): codes of 4095 at tt, ss_hot and ff_cold, and a stop with "timestep too
+   small" at ss_cold, 14 ns into the P1 after the first overloaded transfer.
+2. The same without cshunt: every corner ran through in about 82 s of CPU time. A relative
+   tolerance of 1e-4 also ran through ss_cold, in 200 s. The bench keeps 1e-3 without cshunt.
+3. The enable on the source side, between the follower and the column, tried in the model bench
+   at tt: the transistor chain's outputs moved by -0.12 mV on every read and by -0.39 mV at full
+   scale, and the model agreement went from 1.116 to 1.510 mV. With the enable on the drain side
+   they moved by 31 uV at most (1.147 mV), so the drain side stays.
+
+With the clamp (run N of the datasheet, commit 8bae72c) every code reads 4095 at every corner, the
+overexposed columns hold swings of 1.18 to 1.31 V, and the sampled outputs lie at +2.81 to
++3.21 V differential. The bench ran at the four crossings of the Crossing runs document on the same
+commit (``signoff sim crossings/readout.toml overexposure``) and read 4095 in all 16 reads. The
+ramp at every corner on the same circuits kept its INL, plate and overexposure figures to the
+digits shown, moved its code error by up to 0.7 LSB (12.62, 9.86, 9.09 and 15.27 LSB) and its
+power by up to 0.02 mW (13.85 mW at tt), of which the divider's 3.5 uA from VRST is 0.01 mW.

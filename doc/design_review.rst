@@ -199,3 +199,21 @@ other 511 columns and its 51.2 mm line. Rows 14 and 13 answer them.
      - Tests with unequal values in both orders, and no settling figure when the step's
        amplitude is off by more than 1%.
      - The project's pytest run.
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Under a beam held through the dump, 5 uA read code 176 and 50 uA code 0 at tt.
+     - Breaks overexposed reads
+     - column_clamp holds the column in SHR at a pixel node of 0.8 VRST.
+     - overexposed_code, every corner.

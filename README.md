@@ -36,7 +36,8 @@ holds the model's INL, DNL and code error over a fine ramp at every corner.
 
 model/ holds a real-number SystemVerilog model of the slice whose equations follow the circuit: the
 pixel node's discharge and reset drop, the follower's fitted polynomial with the column's lag, the
-CDS difference with its pedestal, the PGA's gain for each code with its compression near full
+CDS difference with its pedestal and the column clamp's floor under the reference sample, the
+PGA's gain for each code with its compression near full
 scale and its settling in P2, the SHA's 2 (VGAT - VGAC) - (REFT - REFB) with its own gain, offset
 and settling, and the ADC front end's 12-bit code. The model bench (model/bench.py, the `model`
 bench of signoff/readout.toml) fits its parameters to block runs of the pixel, the column hold, the
@@ -58,30 +59,34 @@ corner with the drawn core extracted, and `.ci/run` reruns each of them. The pha
 ratio, read noise and hold droop figures are one `signoff sim signoff/readout.toml gains loops
 noise hold` run of commit 6f912f2 (2026-12-22). The model figures are the model bench's runs of
 `make linearity` on commit d40e8ee (2026-12-22); its rows are kept to tt, and the figures in
-parentheses, from the same runs at the other corners, gate nothing. The settle figures are
-`signoff sim signoff/readout.toml settle` runs of commit e679c0b. The ramp and start-up (tt)
-figures are `signoff sim` runs of commit f9610a9, whose circuits
-e679c0b leaves as they were: it lengthens the settle bench's column samples and has the ramp's
-generator write the instants that the ramp deck used to hold, with the same values. The start-up
-figures at ss_hot, ss_cold and ff_cold come from `signoff sim`
-runs of commit 1727460, before each column's bottom-plate gate was added; at tt that gate left
-the start-up time at 6.98 us and the junction currents unchanged to three digits.
+parentheses, from the same runs at the other corners, gate nothing. The model's tt figures are a
+`signoff sim signoff/readout.toml model --corner tt` run of commit 8bae72c, which adds the column
+clamp. The ramp figures are `signoff sim signoff/readout.toml ramp` runs on the circuits of
+8bae72c, and the overexposure figures a `signoff sim signoff/readout.toml overexposure` run of
+8bae72c. The settle figures are `signoff sim signoff/readout.toml settle` runs of commit e679c0b,
+and the start-up (tt) figures a `signoff sim` run of commit f9610a9. The start-up figures at
+ss_hot, ss_cold and ff_cold come from `signoff sim` runs of commit 1727460, before each column's
+bottom-plate gate was added; at tt that gate left the start-up time at 6.98 us and the junction
+currents unchanged to three digits. On the circuits of 8bae72c, development runs at tt of the
+settle, gains, loops, noise and startup benches, and of the hold bench at ff_cold, repeated these
+figures to the digits shown, except the gain ratio error at tt (0.095 %).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Ramp code error (function_tt, function) | at most 82 LSB | 12.36 | 9.60 | 9.81 | 15.01 |
+| Ramp code error (function_tt, function) | at most 82 LSB | 12.62 | 9.86 | 9.09 | 15.27 |
 | Endpoint INL at gain 2 (inl, stretch 0.3) | at most 1 % | 0.228 | 0.577 | 0.411 | 0.196 |
-| Analog power (tt) | at most 15 mW | 13.84 | 13.05 | 13.05 | 14.67 |
+| Analog power (tt) | at most 15 mW | 13.85 | 13.07 | 13.06 | 14.68 |
 | Plate headroom below VDDA (project) | at least 0.1 V | 0.263 | 0.236 | 0.229 | 0.291 |
 | Far P2 fall to PGA P1 rise (project) | at least 5 ns | 12.82 | 12.50 | 12.64 | 13.07 |
 | Far P2 fall to next select (project) | at least 5 ns | 25.91 | 26.96 | 27.34 | 25.56 |
 | Overexposed pixel's largest gate voltage (project) | at most 3.0 V | 2.793 | 2.720 | 2.759 | 2.872 |
 | Overexposed pixel node, lowest (project) | at least 0 V | 0.505 | 0.413 | 0.374 | 0.590 |
+| Lowest code of four overexposed reads, 1 to 50 uA held through the dump (overexposed_code, project) | at least 4095 | 4095 | 4095 | 4095 | 4095 |
 | Phase margins: PGA, SHA, CMFB, PGA reset (pm_pga, pm_sha, pm_cmfb, pm_pga_reset) | at least 55 deg | 83.6, 71.3, 98.2, 70.5 | 87.9, 76.1, 98.7, 72.2 | 85.1, 74.3, 98.4, 71.5 | 79.7, 65.6, 98.0, 67.2 |
 | Gain ratio error (gain_ratio) | at most 0.5 % | 0.097 | 0.166 | 0.110 | 0.088 |
 | Read noise at 70 C, estimate from .noise (read_noise, stretch 250) | at most 400 uV rms | 225.3 | 219.8 | 219.8 | 237.8 |
 | Hold droop over 135 us at 70 C (hold_droop, project, ff_cold) | at most 0.2 mV | | | | 0.034 |
-| Model against transistors over the ramp (model_agreement, tt) | at most 2 mV | 1.116 | (2.71) | (1.58) | (0.58) |
+| Model against transistors over the ramp (model_agreement, tt) | at most 2 mV | 1.147 | (2.71) | (1.58) | (0.58) |
 | Model's ramp code error (model_function, project, tt) | at most 82 LSB | 13.35 | (10.24) | (10.43) | (17.36) |
 | Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 74.9 | 104.2 | 80.3 | 54.1 |
 | Output at the product's edges (edge_error, project) | at most 1 mV | 0.151 | 0.121 | 0.128 | 0.184 |
