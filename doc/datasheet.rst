@@ -663,7 +663,7 @@ The project's own rows
      -
      -
      -
-     - 0.034
+     - 0.034 with 0.114 V held, the droop grows faster than the held difference
      - K
      - schematic
    * - Model's ramp codes against its own column swing, LSB (model_function)
@@ -678,9 +678,11 @@ The project's own rows
 The junction currents are printed signed, so a junction that never conducts shows its reverse
 leakage as a negative figure. The start-up figures at ss_hot, ss_cold and ff_cold (run E) were made
 before each column's bottom-plate gate was added, and at tt that gate left the start-up time and the
-junction currents unchanged to three digits. The hold droop is taken at ff_cold and 70 C only, and
-the crossing runs give 0.0624 mV at ff, 3.135 V and 70 C with best-case passives and 0.0013 mV at
-ss_cold and 70 C (Crossing runs). The sequencer's rows (logic_bench, logic_reset, flow_violations,
+junction currents unchanged to three digits. The hold droop is taken at ff_cold and 70 C only, with
+the 0.114 V between CHR and CHS that the hold bench printed in its development run on the circuits
+of 8bae72c (a signal sample of a lit pixel, not a full-scale hold), and the crossing runs give
+0.0624 mV at ff, 3.135 V and 70 C with best-case passives and 0.0013 mV at ss_cold and 70 C
+(Crossing runs). The sequencer's rows (logic_bench, logic_reset, flow_violations,
 slack_slow and slack_fast) and the drawn cells' DRC, LVS and own rows are run in CI and have no
 figure in the runs that this datasheet names. The sequencer's bench drives the model and checks
 every strobed code against the code that the model gives for its light pattern.

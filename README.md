@@ -69,7 +69,8 @@ ss_hot, ss_cold and ff_cold come from `signoff sim` runs of commit 1727460, befo
 bottom-plate gate was added; at tt that gate left the start-up time at 6.98 us and the junction
 currents unchanged to three digits. On the circuits of 8bae72c, development runs at tt of the
 settle, gains, loops, noise and startup benches, and of the hold bench at ff_cold, repeated these
-figures to the digits shown, except the gain ratio error at tt (0.095 %).
+figures to the digits shown, except the gain ratio error at tt (0.095 %). The held difference
+beside the hold droop is the one that the hold bench printed in that run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -85,7 +86,7 @@ figures to the digits shown, except the gain ratio error at tt (0.095 %).
 | Phase margins: PGA, SHA, CMFB, PGA reset (pm_pga, pm_sha, pm_cmfb, pm_pga_reset) | at least 55 deg | 83.6, 71.3, 98.2, 70.5 | 87.9, 76.1, 98.7, 72.2 | 85.1, 74.3, 98.4, 71.5 | 79.7, 65.6, 98.0, 67.2 |
 | Gain ratio error (gain_ratio) | at most 0.5 % | 0.097 | 0.166 | 0.110 | 0.088 |
 | Read noise at 70 C, estimate from .noise (read_noise, stretch 250) | at most 400 uV rms | 225.3 | 219.8 | 219.8 | 237.8 |
-| Hold droop over 135 us at 70 C (hold_droop, project, ff_cold) | at most 0.2 mV | | | | 0.034 |
+| Hold droop over 135 us at 70 C (hold_droop, project, ff_cold) | at most 0.2 mV | | | | 0.034 with 0.114 V held, the droop grows faster than the held difference |
 | Model against transistors over the ramp (model_agreement, tt) | at most 2 mV | 1.147 | (2.71) | (1.58) | (0.58) |
 | Model's ramp code error (model_function, project, tt) | at most 82 LSB | 13.35 | (10.24) | (10.43) | (17.36) |
 | Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 74.9 | 104.2 | 80.3 | 54.1 |
