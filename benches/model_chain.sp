@@ -60,8 +60,9 @@ rpset pset xpga.cmc 1e9
 bsset sset 0 v = v(xsha.cmref) + (v(outp) + v(outn))/2 - v(vcm)
 rsset sset xsha.cmc 1e9
 
-* relative tolerance 1e-3 and 1 TOhm to ground from every node, as for the gain codes
-.option method=gear reltol=1e-3 rshunt=1e12
+* relative tolerance 1e-4 and 1 TOhm to ground from every node. At 1e-3 the run under the planted
+* SHA fault stopped with "timestep too small" 0.6 ns after the edges of SEL_IN and CBIAS at 80.25 us.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(smp_p) v(smp_n) v(outp) v(outn) v(pgap) v(pgan)
 * The largest step is 50 ns, so the quiet dumps take few points; every edge is a breakpoint of its
