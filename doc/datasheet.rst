@@ -527,7 +527,7 @@ Specification rows
      - extracted core
    * - Model against transistors over the ramp, mV (model_agreement)
      - at most 2 at tt
-     - 1.147
+     - 1.039
      - (2.71)
      - (1.58)
      - (0.58)
@@ -829,13 +829,14 @@ Runs
      - overexposed codes at every corner
    * - P
      - ``signoff sim signoff/readout.toml model --corner tt``
-     - 8bae72c, 2026-12-22
+     - fe72c8b, 2026-12-22
      - model rows at tt, v_reference_floor
 
 Runs A, D, E, F, J, K, L, N and P give the figures of the README's results table, run G4 is listed
 in the Crossing runs document, and run M in the Model linearity document. Between e679c0b and
 fb11965 neither the settle deck nor the circuits changed. Commit 8bae72c added the column clamp
-after runs D to M. On its circuits, development runs at tt of the settle, gains, loops, noise and
+after runs D to M, and fe72c8b set the model bench's chain run to a relative tolerance of 1e-4
+(Design notes, "Model bench under the planted SHA fault"). On its circuits, development runs at tt of the settle, gains, loops, noise and
 startup benches, and of the hold bench at ff_cold, repeated the figures of runs D, F and K to the
 digits shown, except the gain ratio error at tt (0.095 % against 0.097 %). The same startup run
 printed -3.5e-17 mA for the pixel junction at tt, where the table has no figure.

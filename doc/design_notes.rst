@@ -654,3 +654,25 @@ commit (``signoff sim crossings/readout.toml overexposure``) and read 4095 in al
 ramp at every corner on the same circuits kept its INL, plate and overexposure figures to the
 digits shown, moved its code error by up to 0.7 LSB (12.62, 9.86, 9.09 and 15.27 LSB) and its
 power by up to 0.02 mW (13.85 mW at tt), of which the divider's 3.5 uA from VRST is 0.01 mW.
+
+Model bench under the planted SHA fault
+---------------------------------------
+
+With the column clamp in place, ``.ci/run`` on a clean clone of commit 433c5c4 (2026-12-22) ended
+with the fault sha_feedback_cap failed: the model bench's chain run stopped with "timestep too
+small" at 80.25 us, 0.6 ns after the edges of SEL_IN and CBIAS, so model_function gave no value
+that could go from pass to fail. The chain run holds no column clamp, but the bias block's new
+divider moved its time points, and with VRST at 0 V, so that the divider carried no current, the
+run stopped at the same instant. Attempts, each with ``signoff sim`` at tt under the fault and
+without it at every corner (2026-12-22):
+
+1. 1 fF from every node of the chain run (cshunt), as in the slice benches: the faulted run went
+   through (328.65 LSB), and the model agreement at tt read 1.33 mV against 1.147 mV before.
+2. The same 1 fF in the transistor ramp as well, so that the fit and the comparison see the same
+   circuit: 1.54 mV at tt.
+3. A relative tolerance of 1e-4 in the chain run alone, without cshunt: the faulted run went
+   through (328.65 LSB), and the model agreed with the transistors to 1.04 mV at tt, 1.98 mV at
+   ss_hot, 1.51 mV at ss_cold and 0.68 mV at ff_cold. The bench took about 375 s of CPU time a
+   corner, 100 s more than before, within its 720 s.
+
+The chain run keeps attempt 3.

@@ -56,21 +56,22 @@ are drawn by layout/draw.py.
 
 The figures below come from development runs on 2026-12-21 and 2026-12-22, every one at the named
 corner with the drawn core extracted, and `.ci/run` reruns each of them. The phase margin, gain
-ratio, read noise and hold droop figures are one `signoff sim signoff/readout.toml gains loops
-noise hold` run of commit 6f912f2 (2026-12-22). The model figures are the model bench's runs of
-`make linearity` on commit d40e8ee (2026-12-22); its rows are kept to tt, and the figures in
-parentheses, from the same runs at the other corners, gate nothing. The model's tt figures are a
-`signoff sim signoff/readout.toml model --corner tt` run of commit 8bae72c, which adds the column
-clamp. The ramp figures are `signoff sim signoff/readout.toml ramp` runs on the circuits of
-8bae72c, and the overexposure figures a `signoff sim signoff/readout.toml overexposure` run of
-8bae72c. The settle figures are `signoff sim signoff/readout.toml settle` runs of commit e679c0b,
-and the start-up (tt) figures a `signoff sim` run of commit f9610a9. The start-up figures at
-ss_hot, ss_cold and ff_cold come from `signoff sim` runs of commit 1727460, before each column's
-bottom-plate gate was added; at tt that gate left the start-up time at 6.98 us and the junction
-currents unchanged to three digits. On the circuits of 8bae72c, development runs at tt of the
-settle, gains, loops, noise and startup benches, and of the hold bench at ff_cold, repeated these
-figures to the digits shown, except the gain ratio error at tt (0.095 %). The held difference
-beside the hold droop is the one that the hold bench printed in that run.
+ratio, read noise and hold droop figures are one `signoff sim signoff/readout.toml gains loops noise
+hold` run of commit 6f912f2 (2026-12-22). The model figures are the model bench's runs of `make
+linearity` on commit d40e8ee (2026-12-22); its rows are kept to tt, and the figures in parentheses,
+from the same runs at the other corners, gate nothing. The model's tt figures are a `signoff sim
+signoff/readout.toml model --corner tt` run of commit fe72c8b, after the column clamp (commit
+8bae72c) and a tighter tolerance in the model bench's chain run. The ramp figures are `signoff sim
+signoff/readout.toml ramp` runs on the circuits of 8bae72c, and the overexposure figures a `signoff
+sim signoff/readout.toml overexposure` run of 8bae72c. The settle figures are `signoff sim
+signoff/readout.toml settle` runs of commit e679c0b, and the start-up (tt) figures a `signoff sim`
+run of commit f9610a9. The start-up figures at ss_hot, ss_cold and ff_cold come from `signoff sim`
+runs of commit 1727460, before each column's bottom-plate gate was added; at tt that gate left the
+start-up time at 6.98 us and the junction currents unchanged to three digits. On the circuits of
+8bae72c, development runs at tt of the settle, gains, loops, noise and startup benches, and of the
+hold bench at ff_cold, repeated these figures to the digits shown, except the gain ratio error at tt
+(0.095 %). The held difference beside the hold droop is the one that the hold bench printed in that
+run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -87,7 +88,7 @@ beside the hold droop is the one that the hold bench printed in that run.
 | Gain ratio error (gain_ratio) | at most 0.5 % | 0.097 | 0.166 | 0.110 | 0.088 |
 | Read noise at 70 C, estimate from .noise (read_noise, stretch 250) | at most 400 uV rms | 225.3 | 219.8 | 219.8 | 237.8 |
 | Hold droop over 135 us at 70 C (hold_droop, project, ff_cold) | at most 0.2 mV | | | | 0.034 with 0.114 V held, the droop grows faster than the held difference |
-| Model against transistors over the ramp (model_agreement, tt) | at most 2 mV | 1.147 | (2.71) | (1.58) | (0.58) |
+| Model against transistors over the ramp (model_agreement, tt) | at most 2 mV | 1.039 | (2.71) | (1.58) | (0.58) |
 | Model's ramp code error (model_function, project, tt) | at most 82 LSB | 13.35 | (10.24) | (10.43) | (17.36) |
 | Settling to 0.5 mV (PGA) and 1 mV (SHA), settle | at most 110 ns | 74.9 | 104.2 | 80.3 | 54.1 |
 | Output at the product's edges (edge_error, project) | at most 1 mV | 0.151 | 0.121 | 0.128 | 0.184 |
