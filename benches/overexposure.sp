@@ -146,11 +146,10 @@ xadc outp outn smp_p smp_n trk trkb vdda 0 adc_frontend
 .option reltol=1e-3
 
 .control
-save v(smp_p) v(smp_n) v(outp) v(outn) v(pd0) v(pd4) v(pd8) v(pd12)
-+ v(xslice.xcol0.col) v(xcol1.col) v(xcol2.col) v(xcol3.col) v(xslice.pgap) v(xslice.pgan)
+save v(smp_p) v(smp_n) v(xslice.xcol0.col) v(xcol1.col) v(xcol2.col) v(xcol3.col)
 tran 10n $&tstop 0 50n uic
 
-* held column levels and pixel nodes at the end of each sample
+* column levels at the end of each sample
 let k = 0
 foreach column xslice.xcol0.col xcol1.col xcol2.col xcol3.col
   meas tran col_signal find v($column) at=$&tsig

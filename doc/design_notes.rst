@@ -615,8 +615,8 @@ A pixel that stays in the direct beam through its dump read near code 0 instead 
 reference sample (SHR, ticks 284 to 484) ends 2.5 us after the reset opens, and under 5 uA the
 pixel node falls about 1 V/us from 2.8 V, so it reached its clamp before SHR closed. The column's
 reset level then landed on its signal level and VR - VS went to about zero. Any photocurrent that
-takes the node down by more than about 1.45 V within those 2.5 us folds the read back toward code
-0. The ramp bench did not show it, because the light of its overexposed pixel changes inside RST,
+takes the node down by more than about 1.45 V within those 2.5 us folds the read back toward the
+dark code. The ramp bench did not show it, because the light of its overexposed pixel changes inside RST,
 so that pixel's reference never sees the beam, and the function rows judge each code against its
 own held VR - VS, which collapses together with the code.
 
