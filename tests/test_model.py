@@ -174,27 +174,34 @@ def test_sample_lag_of_a_held_ramp():
     assert found == pytest.approx(90e-9, abs=0.5e-9)
 
 
-# Model run with a known answer
-def test_model_ramp_gives_the_linear_answer(tmp_path):
-    values = params.read(LINEAR)
+# Model runs with known answers
+def first_read(tmp_path, values, light_line):
+    """Run the model over one frame and a line with one light change; return the output and code
+    of row 0's read in line 1."""
     count = schedule.ROWS + 1
     events = schedule.events(count)
     (tmp_path / "events.txt").write_text("".join(f"{t * 1e9:.4f} {line} {level}\n" for t, line, level in events))
+    (tmp_path / "light.txt").write_text(light_line + "\n")
+    vvp = icarus.compile_bench(ROOT / "model" / "ramp_tb.sv", "ramp_tb", tmp_path / "ramp.vvp")
+    text = icarus.simulate(vvp, values, [f"+events={tmp_path / 'events.txt'}", f"+light={tmp_path / 'light.txt'}"])
+    instant = round(schedule.sample_instants(count)[1] * 1e9, 1)
+    samples = {round(float(parts[1]), 1): (float(parts[2]), int(parts[3]))
+               for parts in (line.split() for line in text.splitlines()) if parts[:1] == ["sample"]}
+    return samples[instant]
+
+
+def test_model_ramp_gives_the_linear_answer(tmp_path):
+    values = params.read(LINEAR)
     current = 2e-7
     light = current / values["responsivity"]
     change = schedule.row_start(0) + schedule.CHANGE
-    (tmp_path / "light.txt").write_text(f"{change * 1e9:.4f} 0 {light:.9g}\n")
-    vvp = icarus.compile_bench(ROOT / "model" / "ramp_tb.sv", "ramp_tb", tmp_path / "ramp.vvp")
-    text = icarus.simulate(vvp, values, [f"+events={tmp_path / 'events.txt'}", f"+light={tmp_path / 'light.txt'}"])
+    output, _ = first_read(tmp_path, values, f"{change * 1e9:.4f} 0 {light:.9g}")
 
     # Row 0 read in line 1: signal from the reset of every row in line 0, reference from its own
     signal_time, reference_time = schedule.integration_times(0)
     swing = 0.8 * 0.2 * current * (signal_time - reference_time) * 1e12
     expected = 2 * (2 * swing) - 1.0
-    instant = round(schedule.sample_instants(count)[1] * 1e9, 1)
-    samples = {round(float(parts[1]), 1): float(parts[2])
-               for parts in (line.split() for line in text.splitlines()) if parts[:1] == ["sample"]}
-    assert samples[instant] == pytest.approx(expected, abs=1e-6)
+    assert output == pytest.approx(expected, abs=1e-6)
 
 
 # An overexposed pixel under a beam held through the dump: its node reaches the clamp within the
@@ -204,19 +211,10 @@ def test_model_ramp_gives_the_linear_answer(tmp_path):
 def test_overexposed_reference_stays_at_the_floor(tmp_path, floor, expected):
     values = params.read(LINEAR)
     values.update(v_reference_floor=floor)
-    count = schedule.ROWS + 1
-    events = schedule.events(count)
-    (tmp_path / "events.txt").write_text("".join(f"{t * 1e9:.4f} {line} {level}\n" for t, line, level in events))
     light = 5e-6 / values["responsivity"]
-    (tmp_path / "light.txt").write_text(f"0.0000 0 {light:.9g}\n")
-    vvp = icarus.compile_bench(ROOT / "model" / "ramp_tb.sv", "ramp_tb", tmp_path / "ramp.vvp")
-    text = icarus.simulate(vvp, values, [f"+events={tmp_path / 'events.txt'}", f"+light={tmp_path / 'light.txt'}"])
-
-    instant = round(schedule.sample_instants(count)[1] * 1e9, 1)
-    samples = {round(float(parts[1]), 1): (float(parts[2]), int(parts[3]))
-               for parts in (line.split() for line in text.splitlines()) if parts[:1] == ["sample"]}
-    assert samples[instant][0] == pytest.approx(expected, abs=1e-6)
-    assert samples[instant][1] == (4095 if expected > 1.0 else 0)
+    output, code = first_read(tmp_path, values, f"0.0000 0 {light:.9g}")
+    assert output == pytest.approx(expected, abs=1e-6)
+    assert code == (4095 if expected > 1.0 else 0)
 
 
 def test_reset_drop_starts_the_node_lower():
