@@ -12,8 +12,8 @@ all: rtl gmid
 
 include $(wildcard mk/*.mk)
 
-# measurement package tests
-test:
+# measurement package tests, and the drawn cells' latch-up spacing
+test: layout
 	$(PYTHON) -m pytest -v tests
 	bash tests/logic/faults.sh
 

@@ -26,6 +26,9 @@ WIRE = 0.3
 STRAP = 0.26
 CUT = 0.19
 
+# Largest distance from any part of an active area to its well or substrate tie (LU.a, LU.b)
+LATCHUP_REACH = 20.0
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -126,6 +129,11 @@ def mos_row(block, y, kind, units, well=None):
     pmos = kind == "pmosHV"
     x = block.x_start + 3.0
     finger_top = max(unit["w"] / unit["ng"] for unit in units)
+    # One substrate tie above an NMOS row reaches fingers up to 19 um wide (LU.b: 20 um from each part
+    # of N+ active, 1 um kept). Wider fingers get a second tie below, with the row raised 1 um to hold it.
+    tie_below = not pmos and finger_top + 1.0 > LATCHUP_REACH - 1.0
+    if tie_below:
+        y += 1.0
     pins = []
     left = x
     for unit in units:
@@ -169,8 +177,9 @@ def mos_row(block, y, kind, units, well=None):
     else:
         tap_y = y + finger_top + 1.0
         block.box("tgo", left - 0.8, y - 0.8, right + 0.8, y + finger_top + 0.7)
-        block.place("ptap1", left - 2.4, tap_y, w=f"{right - left + 2.4:.3f}u", l="0.78u")
-        taps.append(tap_y + 0.39)
+        for row_y in (tap_y, y - 1.88) if tie_below else (tap_y,):
+            block.place("ptap1", left - 2.4, row_y, w=f"{right - left + 2.4:.3f}u", l="0.78u")
+            taps.append(row_y + 0.39)
     for tap_center in taps:
         for via_x in (left - 1.8, left - 1.2):
             block.cut("v1", via_x, tap_center)
