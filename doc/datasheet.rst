@@ -831,6 +831,11 @@ Runs
      - ``signoff sim signoff/readout.toml model --corner tt``
      - fe72c8b, 2026-12-22
      - model rows at tt, v_reference_floor
+   * - Q
+     - ``signoff sim signoff/readout.toml BENCH --corner tt`` for BENCH ramp, overexposure, gains,
+       loops, noise, settle, startup and model, one run each
+     - the circuits of f190454, 2026-12-24
+     - the tt rows on ota_fc with its lower substrate ties
 
 Runs A, D, E, F, J, K, L, N and P give the figures of the README's results table, run G4 is listed
 in the Crossing runs document, and run M in the Model linearity document. Between e679c0b and
@@ -840,6 +845,12 @@ after runs D to M, and fe72c8b set the model bench's chain run to a relative tol
 startup benches, and of the hold bench at ff_cold, repeated the figures of runs D, F and K to the
 digits shown, except the gain ratio error at tt (0.095 % against 0.097 %). The same startup run
 printed -3.5e-17 mA for the pixel junction at tt, where the table has no figure.
+
+Commit f190454 added substrate ties below ota_fc's wide NMOS rows (Design notes, "Latch-up spacing
+of the OTA's current sinks"), which moved its wiring capacitances by up to about 1 %. Run Q on its
+circuits repeated the tt figures of the tables to the digits shown, except the PGA's phase margin
+(83.5 deg), the gain ratio error (0.094 %), the settling time (75.3 ns), the edge error (0.150 mV)
+and the model agreement (1.025 mV). The hold bench holds no drawn cell.
 
 Plots
 -----
@@ -943,7 +954,9 @@ Drawn cells
 -----------
 
 The OTA, its CMFB and the MIM gain array are drawn as common-centroid cells by layout/draw.py from
-the kit's PCells, checked by DRC and LVS, and extracted with capacitance only. Every bench that
+the kit's PCells, checked by DRC and LVS, and extracted with capacitance only. Each part of
+their active areas lies within 20 um of a well or substrate tie (the kit's LU.a and LU.b), which
+tests/test_layout_latchup.py measures. Every bench that
 contains one of them simulates its extraction, with parallel fingers merged by
 tools/merge_fingers.py. The plots are drawn by layout/draw.py (make layout).
 

@@ -676,3 +676,17 @@ without it at every corner (2026-12-22):
    corner, 100 s more than before, within its 720 s.
 
 The chain run keeps attempt 3.
+
+Latch-up spacing of the OTA's current sinks
+-------------------------------------------
+
+The NMOS rows of ota_fc had a substrate tie only above them. The current sinks' 26 um fingers put
+the lowest 6 um of the first sink row more than 20 um from any tie, against the kit's rule LU.b
+(20 um from each part of N+ active outside an NWell to a substrate tie), in six places along the
+row, the first at (7.53, 3.5) um. signoff's drc runs the kit's KLayout deck, which flags an active
+area only when no part of it lies within 20 um of a tie, and it passed the cell. Every NMOS row
+whose fingers are wider than 18 um (the sinks' 26 um and the cascodes' 23 um) now has a second
+tie below it, as the PMOS rows have, and sits 1 um higher to make room for it. ota_fc grew from
+238.4 to 242.5 um in height, and its drc and lvs pass (``signoff run signoff/ota_fc.toml``,
+2026-12-24). tests/test_layout_latchup.py measures each part of active in every drawn cell
+against its tie, for LU.b and for the PMOS rows' LU.a.

@@ -217,3 +217,9 @@ Later finding
      - Breaks overexposed reads
      - column_clamp holds the column in SHR at a pixel node of 0.8 VRST.
      - overexposed_code, every corner.
+   * - L2
+     - The lowest 6 um of ota_fc's first current-sink row lay more than 20 um from a substrate
+       tie (LU.b), which the kit's deck in signoff's drc does not flag.
+     - Latch-up risk
+     - NMOS rows with fingers over 18 um wide have a substrate tie below as well as above.
+     - tests/test_layout_latchup.py, every drawn cell.

@@ -48,7 +48,8 @@ strobed code against the code that the model gives for its light pattern.
 
 The drawn core (ota_fc, cmfb_sc and gain_array) is drawn by layout/draw.py from the kit's PCells
 into build/layout/, checked by its own configuration in signoff/ (DRC, LVS and one row on the
-cell), and extracted with capacitance only. Every bench that includes a core cell simulates its
+cell) and by a test that holds each part of its active areas within 20 um of a well or substrate
+tie (the kit's LU.a and LU.b), and extracted with capacitance only. Every bench that includes a core cell simulates its
 extraction, with parallel fingers merged by tools/merge_fingers.py. The plots doc/layout_*.png
 are drawn by layout/draw.py.
 
@@ -71,7 +72,12 @@ start-up time at 6.98 us and the junction currents unchanged to three digits. On
 8bae72c, development runs at tt of the settle, gains, loops, noise and startup benches, and of the
 hold bench at ff_cold, repeated these figures to the digits shown, except the gain ratio error at tt
 (0.095 %). The held difference beside the hold droop is the one that the hold bench printed in that
-run.
+run. Commit f190454 added substrate ties below ota_fc's wide NMOS rows, which moved its wiring
+capacitances by up to about 1 %. On its circuits, `signoff sim` runs at tt of the ramp,
+overexposure, gains, loops, noise, settle, startup and model benches (2026-12-24) repeated the tt
+figures of the table to the digits shown, except the PGA's phase margin (83.5 deg), the gain ratio
+error (0.094 %), the settling time (75.3 ns), the edge error (0.150 mV) and the model agreement
+(1.025 mV). The hold bench holds no drawn cell.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
