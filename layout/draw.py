@@ -129,8 +129,8 @@ def mos_row(block, y, kind, units, well=None):
     pmos = kind == "pmosHV"
     x = block.x_start + 3.0
     finger_top = max(unit["w"] / unit["ng"] for unit in units)
-    # One substrate tie above an NMOS row reaches fingers up to 19 um wide (LU.b: 20 um from each part
-    # of N+ active, 1 um kept). Wider fingers get a second tie below, with the row raised 1 um to hold it.
+    # A substrate tie 1 um above an NMOS row reaches fingers up to 19 um wide (LU.b: 20 um from each part
+    # of N+ active). Fingers over 18 um, 1 um kept, get a second tie below, the row raised 1 um to hold it.
     tie_below = not pmos and finger_top + 1.0 > LATCHUP_REACH - 1.0
     if tie_below:
         y += 1.0
