@@ -51,16 +51,21 @@ def test_every_active_part_is_near_its_tie(cell):
     assert far_parts(path) == {"LU.a": [], "LU.b": []}
 
 
-def test_far_part_of_a_tall_nmos_is_found(tmp_path):
-    # a 30 um tall N+ active with one substrate tie 1 um above it: its lowest 11 um are out of reach
-    cell = gdstk.Cell("tall")
-    cell.add(gdstk.rectangle((0, 0), (5, 30), layer=ACTIV[0], datatype=ACTIV[1]))
-    cell.add(gdstk.rectangle((0, 31), (5, 32), layer=ACTIV[0], datatype=ACTIV[1]))
-    cell.add(gdstk.rectangle((-0.2, 30.8), (5.2, 32.2), layer=PSD[0], datatype=PSD[1]))
+def drawn_case(path, boxes):
+    """Write a cell of (layer, (x0, y0), (x1, y1)) boxes in um to path, and return its far parts."""
+    cell = gdstk.Cell("case")
+    for layer, corner, opposite in boxes:
+        cell.add(gdstk.rectangle(corner, opposite, layer=layer[0], datatype=layer[1]))
     library = gdstk.Library("case", unit=1e-6, precision=1e-9)
     library.add(cell)
-    library.write_gds(tmp_path / "tall.gds")
-    found = far_parts(tmp_path / "tall.gds")
+    library.write_gds(path)
+    return far_parts(path)
+
+
+def test_far_part_of_a_tall_nmos_is_found(tmp_path):
+    # a 30 um tall N+ active with one substrate tie 1 um above it: its lowest 11 um are out of reach
+    found = drawn_case(tmp_path / "tall.gds", [(ACTIV, (0, 0), (5, 30)), (ACTIV, (0, 31), (5, 32)),
+                                               (PSD, (-0.2, 30.8), (5.2, 32.2))])
     assert found["LU.a"] == []
     assert len(found["LU.b"]) == 1
     x, y = found["LU.b"][0]
@@ -71,14 +76,7 @@ def test_far_part_of_a_tall_nmos_is_found(tmp_path):
 
 def test_far_part_of_a_p_active_in_a_well_is_found(tmp_path):
     # a P+ active in an NWell with its well tie 25 um to the right
-    cell = gdstk.Cell("wide")
-    cell.add(gdstk.rectangle((-1, -1), (40, 3), layer=NWELL[0], datatype=NWELL[1]))
-    cell.add(gdstk.rectangle((0, 0), (10, 2), layer=ACTIV[0], datatype=ACTIV[1]))
-    cell.add(gdstk.rectangle((-0.2, -0.2), (10.2, 2.2), layer=PSD[0], datatype=PSD[1]))
-    cell.add(gdstk.rectangle((35, 0), (37, 2), layer=ACTIV[0], datatype=ACTIV[1]))
-    library = gdstk.Library("case", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(tmp_path / "wide.gds")
-    found = far_parts(tmp_path / "wide.gds")
+    found = drawn_case(tmp_path / "wide.gds", [(NWELL, (-1, -1), (40, 3)), (ACTIV, (0, 0), (10, 2)),
+                                               (PSD, (-0.2, -0.2), (10.2, 2.2)), (ACTIV, (35, 0), (37, 2))])
     assert found["LU.b"] == []
     assert len(found["LU.a"]) == 1
