@@ -200,8 +200,8 @@ other 511 columns and its 51.2 mm line. Rows 14 and 13 answer them.
        amplitude is off by more than 1%.
      - The project's pytest run.
 
-Later finding
--------------
+Later findings
+--------------
 
 .. list-table::
    :header-rows: 1

@@ -49,9 +49,9 @@ strobed code against the code that the model gives for its light pattern.
 The drawn core (ota_fc, cmfb_sc and gain_array) is drawn by layout/draw.py from the kit's PCells
 into build/layout/, checked by its own configuration in signoff/ (DRC, LVS and one row on the
 cell) and by a test that holds each part of its active areas within 20 um of a well or substrate
-tie (the kit's LU.a and LU.b), and extracted with capacitance only. Every bench that includes a core cell simulates its
-extraction, with parallel fingers merged by tools/merge_fingers.py. The plots doc/layout_*.png
-are drawn by layout/draw.py.
+tie (the kit's LU.a and LU.b), and extracted with capacitance only. Every bench that includes a
+core cell simulates its extraction, with parallel fingers merged by tools/merge_fingers.py. The
+plots doc/layout_*.png are drawn by layout/draw.py.
 
 ## Results
 
